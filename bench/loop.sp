@@ -1,0 +1,62 @@
+wacrail loop gain by Middlebrook injection
+.include ../ip/core.sp
+.include ../ip/pass.sp
+.include ../ip/divider.sp
+.param iload=1m cload=100p
+
+* outer loop, broken at fb
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vrefsrc refsrc 0 0.6
+rref refsrc vref 1k
+xcore vin vref fbcore vout v2 vout 0 wacrail_core
+xpass vin v2 vout wacrail_pass
+xdiv vout fbdiv 0 wacrail_div
+vinj fbcore fbdiv dc 0 ac 1
+iinj 0 fbcore dc 0 ac 0
+vload vout load 0
+rload load 0 {1.2/iload}
+cload vout 0 {cload}
+
+* inner loop, broken in series with cm2; the outer loop is held open above 1 mHz
+vsupb supb 0 {vdd}
+rsupb supb vinb 0.5
+rrefb refsrc vrefb 1k
+xcoreb vinb vrefb fbhold cm v2b voutb 0 wacrail_core
+xpassb vinb v2b voutb wacrail_pass
+xdivb voutb fbdivb 0 wacrail_div
+rhold fbdivb fbhold 1g
+chold fbhold 0 1
+vinjb cm voutb dc 0 ac 0
+iinjb 0 cm dc 0 ac 0
+rloadb voutb 0 {1.2/iload}
+cloadb voutb 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op = v(vout)
+let ibias_ua = 1e6*(-i(vsup) - i(vload))
+print vout_op ibias_ua
+
+* voltage injection
+alter @vinjb[acmag]=1
+ac dec 20 10m 1g
+let tv_outer = -v(fbdiv)/v(fbcore)
+let tv_inner = -v(voutb)/v(cm)
+
+* current injection
+alter @vinj[acmag]=0
+alter @vinjb[acmag]=0
+alter @iinj[acmag]=1
+alter @iinjb[acmag]=1
+ac dec 20 10m 1g
+let ti_outer = i(vinj)/(1 - i(vinj))
+let ti_inner = i(vinjb)/(1 - i(vinjb))
+
+wrdata outer.txt ac1.tv_outer ti_outer
+wrdata inner.txt ac1.tv_inner ti_inner
+.endc
+.end

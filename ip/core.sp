@@ -1,0 +1,25 @@
+* wacrail core
+.include bias.sp
+.include softstart.sp
+.include stage1.sp
+.include stage2.sp
+.subckt wacrail_core vin vref fb cm v2 vout vss
+
+xbias vin vbp sten vss wacrail_bias
+xsoft vref sten rs vss wacrail_softstart
+xs1 vin vbp rs fb v1 x vss wacrail_stage1
+xs2 vin vbp v1 x v2 vout vss wacrail_stage2
+
+* inner miller
+xcm1 v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrm1 n1 v2 vss sky130_fd_pr__res_high_po w=1.41 l=100
+
+* active feedback
+xcm2 cm x sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* wire loads
+cw1 v1 vss 10f
+cw2 v2 vss 20f
+cwx x vss 10f
+
+.ends wacrail_core
