@@ -9,19 +9,19 @@ rref refsrc vref 1k
 
 xdut vin vref vout 0 wacrail
 
-* 0.1 mA by resistor, then sinks to 1 mA and 10 mA once the output is up
+* 0.1 mA by resistor, then sinks to 1 mA and 10 mA once the soft-start has settled
 rload vout 0 12k
-isink1 vout 0 pwl(0 0 40u 0 41u 0.9m)
-isink2 vout 0 pwl(0 0 60u 0 61u 9m)
+isink1 vout 0 pwl(0 0 60u 0 61u 0.9m)
+isink2 vout 0 pwl(0 0 80u 0 81u 9m)
 cload vout 0 {cload}
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.1u 80u
-meas tran v_light avg v(vout) from=36u to=40u
-meas tran v_mid avg v(vout) from=56u to=60u
-meas tran v_heavy avg v(vout) from=76u to=80u
+tran 0.1u 100u
+meas tran v_light avg v(vout) from=56u to=60u
+meas tran v_mid avg v(vout) from=76u to=80u
+meas tran v_heavy avg v(vout) from=96u to=100u
 let vout_min = min(min(v_light, v_mid), v_heavy)
 let vout_max = max(max(v_light, v_mid), v_heavy)
 print vout_min vout_max

@@ -1,7 +1,7 @@
-* wacrail top
 .include core.sp
 .include pass.sp
 .include divider.sp
+
 .subckt wacrail vin vref vout vss
 xcore vin vref fb vout v2 vout vss wacrail_core
 xpass vin v2 vout wacrail_pass

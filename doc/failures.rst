@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit and its testbenches were brought
+up, with its cause and the fix that is now in the design.
+
+Bias and soft-start
+-------------------
+
+Start signal never rose
+   The first start-up latch held sten low at power-up. The drain junction of
+   its PMOS coupled the latch node up with vin and nothing held it down. The
+   latch now drives sten through an inverter from a delay node whose MIM goes
+   to vss.
+
+Soft-start released with rs at 177 mV
+   sten fell slowly through the delay capacitor, so the discharge device
+   weakened while rs was still being pulled up through the filter resistor.
+   The delay now sits on an internal node and sten switches sharply.
+
+Start-up latch stuck with sten high
+   The hold-down was as strong as the kick (both L = 4 um), and the beta
+   multiplier settled at nine times its current with sten high. The hold-down
+   is now L = 16 um. A kick of L = 16 um never released at ss_cold.
+
+Model bin fault at the slow corner
+   nfet_01v8 at W = 0.42 um, L = 20 um stops ngspice at ss with "Pclm is not
+   positive". L = 16 um is used instead.
+
+Late release after an interruption at ss_cold
+   After a supply interruption the delay node kept about 0.71 V behind the
+   n-well junction, so sten rose late and only partly, and rs was released at
+   48 mV. An lvt diode from the delay node to vin drains it to about 0.48 V,
+   and the release is now near 10 mV. A capacitor from vin to sten and a PMOS
+   gated by vin were tried first and did not work.
+
+Bias bench drew 1 mA from the dead supply
+   The unit loads had their drains at a fixed 0.9 V, which forward-biased
+   their junctions into vin at 0 V. The drain node now ramps with the supply.
+
+Soft-start with no discharge overshoots
+   During bring-up the soft-start had no discharge device. With the reference
+   present before the supply, rs sat at 0.6 V when the input ramped, the loop
+   started at full target and the output peaked at 1.38 V. The discharge is
+   now held by sten until well after the bias runs.
+
+Loop and stages
+---------------
+
+Output wire load on an undeclared node
+   The pass leaf carried its output wire load to vss, which is not one of its
+   ports. The floating node made the operating point fail, and ngspice fell
+   back to a transient operating point with the regulator in a wrong state.
+   The output wire load now sits in the divider leaf, which has vss.
+
+Inner-loop margin with the outer loop closed
+   Breaking the loop at Cm2 while the outer loop stayed closed left a circuit
+   that is itself unstable without Cm2. The return ratio then had
+   right-half-plane poles and its phase rose with frequency, so no margin could
+   be read from it. The loop bench now holds fb at its DC level through
+   1 GOhm and 1 F while it breaks the loop at cm.
+
+Divider current ten times the budget
+   The divider legs were first drawn at 23 kOhm, which drew 26 uA. Each leg is
+   now four units of 37.5 kOhm.
+
+Output spread from mismatch
+   With an 8 um2 mirror, unit-sized boost sources and a 48 um2 lvt pair, the
+   output sigma at tt was 9.7 mV and vout_low read 1.158 V. The lvt pair has
+   an Avt of 10.9 mV um, and the mirror's offset reaches the input multiplied by
+   its gm over the pair's. The pair is now 96 um2 per device, the mirror 64 um2
+   in weak inversion and the boost sources 64 um2, and sigma is 3.8 mV.
+
+Systematic output error after the mirror was widened
+   The wide mirror put x at 0.52 V while M5 held v1 at 0.63 V. With a stage-1
+   gain of only 40, the 117 mV difference appeared as 6 mV of output error. M5
+   now runs at the mirror's current density (W/L = 48), which brings v1 within
+   30 mV of x.
+
+Inner-loop margin after M5 was widened
+   The wider M5 raised gm2, so Rm1 - 1/gm2 and the inner loop's gain grew, and
+   the inner margin fell to 39 degrees at 1 mA and 10 pF. Rm1 is now 19 kOhm.
+
+Testbenches
+-----------
+
+Light-load plateau read before the soft-start settled
+   The accuracy bench sampled the 0.1 mA plateau 22 us after the soft-start
+   release, about 4 mV short of its final value. The plateaus now start at
+   40 us and are sampled after 56 us.
+
+Loop-fit data written to the project root
+   ngspice wrote its wrdata files to its working directory, which was the
+   project root, so the loopfit bench could not find them in its run folder.
+   The bench now runs ngspice from its run folder.
