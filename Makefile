@@ -15,7 +15,7 @@ check:
 	tclsh tests/all.tcl
 
 test: check
-	@status=0; \
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
