@@ -1,19 +1,6 @@
 #!/usr/bin/env tclsh
-# Loop gain fitted to three poles and two zeros, against the terms derived by
-# hand for this circuit from the small-signal figures of each stage.
-#
-#   A0    = beta A1 A2 A3, with Ak = gmk Rk
-#   w_u   = beta gm1 / Cm2
-#   w_p1  = w_u / A0
-#   w_n^2 = gm2 gm3 Cm2 / (CL' Cm1 C2), CL' = CL + Cm2 (1 + gm7/gmfb)
-#   w_za  = 2 gmfb / (Cm2 + Cx)
-#   w_zb  = 1 / (Cm1 (Rm1 - 1/gm2))
-#
-# gm1 is the pair with its mirror into v1, gm2 is M5, gm3 the pass device,
-# gmfb the mirror diode at x and gm7 the feedforward device.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts loopgain.tcl]
+source [file join $root scripts handterms.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -149,81 +136,19 @@ if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $tex
     exit 1
 }
 
-set names {a1 a2 a3 beta gm1 gm2 gm3 yx gm7 yn1 ycm yv2}
-set stages [loopgain::read_wrdata stages.txt [llength $names]]
-set freq [dict get $stages freq]
-set columns [dict get $stages vectors]
+set stages [loopgain::read_wrdata stages.txt 12]
+set vectors [dict create]
+foreach name [dict get $stages names] vector [dict get $stages vectors] {
+    dict set vectors $name $vector
+}
+set figures [handterms::figures [dict get $stages freq] $vectors]
+set hand [handterms::derive $figures $cload]
+
 set loopdata [loopgain::read_wrdata loop.txt 2]
 set loopfreq [dict get $loopdata freq]
-set loopcolumns [dict get $loopdata vectors]
-
-# small-signal figures: low-frequency values at 1 Hz, capacitances at 100 kHz
-proc at {freq values target} {
-    set best 0
-    set distance Inf
-    set index 0
-    foreach f $freq {
-        set d [expr {abs(log($f/$target))}]
-        if {$d < $distance} {
-            set distance $d
-            set best $index
-        }
-        incr index
-    }
-    list [lindex $freq $best] [lindex $values $best]
-}
-
-foreach name $names column $columns {
-    set series($name) $column
-}
-foreach name {a1 a2 a3 beta gm1 gm2 gm3 gm7} {
-    lassign [at $freq $series($name) 1.0] f value
-    set fig($name) [expr {abs([lindex $value 0])}]
-}
-lassign [at $freq $series(yx) 1.0] f value
-set fig(gmfb) [lindex $value 0]
-lassign [at $freq $series(yn1) 1.0] f value
-set fig(rm1) [expr {1.0/[lindex $value 0]}]
-
-set pi [expr {acos(-1.0)}]
-lassign [at $freq $series(yn1) 1e5] f value
-set fig(cm1) [expr {[lindex $value 1]/(2*$pi*$f)}]
-lassign [at $freq $series(ycm) 1e5] f value
-set fig(cm2) [expr {[lindex $value 1]/(2*$pi*$f)}]
-lassign [at $freq $series(yx) 1e5] f value
-set fig(cx) [expr {[lindex $value 1]/(2*$pi*$f) - $fig(cm2)}]
-
-# C2 less the Cm1 branch, which reaches ground through the v1 short
-lassign [at $freq $series(yv2) 1e6] f value
-set w [expr {2*$pi*$f}]
-set zm1 [list $fig(rm1) [expr {-1.0/($w*$fig(cm1))}]]
-set ym1 [loopgain::cdiv {1.0 0.0} $zm1]
-set fig(c2) [expr {([lindex $value 1] - [lindex $ym1 1])/$w}]
-
-foreach name [lsort [array names fig]] {
-    if {![string is double -strict $fig($name)] || $fig($name) <= 0.0} {
-        puts stderr "loopfit: small-signal figure $name is $fig($name)"
-        exit 1
-    }
-}
-
-# hand terms
-set a0_hand [expr {$fig(beta)*$fig(a1)*$fig(a2)*$fig(a3)}]
-set wu_hand [expr {$fig(beta)*$fig(gm1)/$fig(cm2)}]
-set cl_eff [expr {$cload + $fig(cm2)*(1.0 + $fig(gm7)/$fig(gmfb))}]
-set wn_hand [expr {sqrt($fig(gm2)*$fig(gm3)*$fig(cm2)/($cl_eff*$fig(cm1)*$fig(c2)))}]
-set wza_hand [expr {2.0*$fig(gmfb)/($fig(cm2) + $fig(cx))}]
-set rm1_excess [expr {$fig(rm1) - 1.0/$fig(gm2)}]
-set wzb_hand [expr {1.0/($fig(cm1)*$rm1_excess)}]
-set hand(a0) $a0_hand
-set hand(fu_hz) [expr {$wu_hand/(2*$pi)}]
-set hand(fp1_hz) [expr {$hand(fu_hz)/$a0_hand}]
-set hand(fn_hz) [expr {$wn_hand/(2*$pi)}]
-set hand(fz_low_hz) [expr {min($wza_hand, $wzb_hand)/(2*$pi)}]
-set hand(fz_high_hz) [expr {max($wza_hand, $wzb_hand)/(2*$pi)}]
 
 # loop gain and its fit over the band up to 30 f_u
-lassign $loopcolumns tv ti
+lassign [dict get $loopdata vectors] tv ti
 set loop [loopgain::middlebrook $tv $ti]
 set margin [loopgain::phase_margin $loopfreq $loop]
 set ugf [dict get $margin ugf_hz]
@@ -238,41 +163,18 @@ foreach f $loopfreq t $loop {
 set fit [loopgain::fit $band_freq $band_loop]
 set errors [loopgain::fit_errors $band_freq $band_loop [dict get $fit curve] $ugf]
 
-set fitted(a0) [dict get $fit a0]
-set fitted(fu_hz) $ugf
-set fitted(fp1_hz) [dict get $fit fp1_hz]
-if {[dict get $fit poles] eq "complex"} {
-    set fitted(fn_hz) [dict get $fit fn_hz]
-} else {
-    set fitted(fn_hz) [expr {sqrt([dict get $fit fp2_hz]*[dict get $fit fp3_hz])}]
-}
-if {[dict get $fit zeros] eq "complex"} {
-    set fitted(fz_low_hz) [dict get $fit fz_hz]
-    set fitted(fz_high_hz) [dict get $fit fz_hz]
-} else {
-    set fitted(fz_low_hz) [dict get $fit fz1_hz]
-    set fitted(fz_high_hz) [dict get $fit fz2_hz]
-}
+set fitted [handterms::fitted $fit $ugf]
+set comparison [handterms::compare $fitted $hand]
 
 # report
-foreach name [lsort [array names fig]] {
-    puts [format "%s = %.6g" $name $fig($name)]
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
 }
-foreach term {a0 fp1_hz fu_hz fn_hz fz_low_hz fz_high_hz} {
-    puts [format "fit_%s = %.6g" $term $fitted($term)]
-    puts [format "hand_%s = %.6g" $term $hand($term)]
+foreach term $handterms::terms {
+    puts [format "fit_%s = %.6g" $term [dict get $fitted $term]]
+    puts [format "hand_%s = %.6g" $term [dict get $hand $term]]
 }
 puts [format "fit_err_db = %.6g" [dict get $errors db]]
 puts [format "fit_err_deg = %.6g" [dict get $errors deg]]
-
-# a fitted root in the right half plane is counted here and compared by size
-set pairs {}
-set rhp 0
-foreach term {a0 fp1_hz fu_hz fn_hz fz_low_hz fz_high_hz} {
-    if {$fitted($term) < 0} {
-        incr rhp
-    }
-    lappend pairs [list [expr {abs($fitted($term))}] $hand($term)]
-}
-puts "fit_rhp_roots = $rhp"
-puts [format "hand_ratio = %.6g" [loopgain::worst_ratio $pairs]]
+puts "fit_rhp_roots = [dict get $comparison rhp_roots]"
+puts [format "hand_ratio = %.6g" [dict get $comparison ratio]]

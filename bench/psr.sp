@@ -9,14 +9,16 @@ rref refsrc vref 1k
 
 xdut vin vref vout 0 wacrail
 
-rload vout 0 {1.2/iload}
+vload vout load 0
+rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
 .control
 set num_threads=1
 op
 let vout_op = v(vout)
-print vout_op
+let ibias_ua = 1e6*(-i(vsup) - i(vload))
+print vout_op ibias_ua
 ac dec 10 100 10meg
 meas ac gain find vdb(vout) at=10k
 let psr_db = -gain

@@ -24,7 +24,8 @@ Findings on the first plan
        source-gate voltage at 1 uA, which leaves the tail current source no
        headroom.
      - serious
-     - The pair is pfet_01v8_lvt with each device at 48 um2.
+     - The pair is pfet_01v8_lvt with each device at 96 um2, because the lvt
+       device's Avt of 10.9 mV um is nearly twice the plan's figure.
      - Every row at ss_cold; accuracy with 30 seeds.
    * - R2
      - A pass device sized at ss_hot carries only about 0.8 times as much
@@ -37,22 +38,25 @@ Findings on the first plan
      - Without a soft-start the loop rails during a fast input ramp at the hot
        corners and the output follows the input past 1.3 V.
      - serious
-     - The reference reaches the pair through an RC whose capacitor is held
-       discharged until the bias runs and the capacitor is empty.
+     - The reference reaches the pair through an RC (tau near 4 us) whose
+       capacitor is held discharged until about 2 us after the bias runs.
      - startup and restart at every corner, 10 and 100 pF, 0.1 and 10 mA.
    * - R4
      - The pole at x, set by the mirror diode and Cm2, sits near 1.8 times the
        unity-gain frequency when the mirror carries only the pair's current.
      - serious
-     - Two unit sources add 1 uA each into x and v1, so the mirror runs at
-       twice the pair's current.
+     - Two long sources of unit W/L add 1 uA each into x and v1, so the
+       mirror runs at twice the pair's current. The mirror's area, which
+       matching needs, still puts the x pole near 2.9 MHz at tt, about twice
+       f_u. This remains open (phase_margin at ff_hot and the loop-fit rows in
+       signoff/pending).
      - phase_margin over its grid at every corner.
    * - R5
      - The loop through Cm2, x, M4, v1, v2 and the pass device keeps little
        margin at 10 mA and 10 pF, and a break at fb does not show it.
      - serious
      - A second Middlebrook break in series with Cm2, with the outer loop held
-       open by an RC at fb. Cm2/Cm1 is 0.76 and Rm1 is about 23 kOhm.
+       open by an RC at fb. Cm2/Cm1 is 0.75 and Rm1 is 18.7 kOhm.
      - loop bench, pm_inner_deg, held by the row phase_margin_inner.
    * - R6
      - The first load-step estimate forced f_u to 2 MHz, which the output pole
@@ -87,13 +91,13 @@ Findings on the first plan
      - An accuracy split of 20, 1.5 and 8.5 mV fills the 30 mV window.
      - moderate
      - Mismatch 16 mV, systematic 8 mV and 6 mV in reserve. Divider legs are
-       930 um2 each.
+       930 um2 each. The schematic run gives a 3 sigma spread of 11.5 mV at tt.
      - vout_low, vout_high with 30 seeds.
    * - R11
      - 300 accuracy runs of a 250 us deck take 31 to 51 minutes.
      - moderate
-     - The accuracy deck runs 80 us and the pass device is one kit instance
-       with 60 fingers.
+     - The accuracy deck runs 100 us and the pass device is one kit instance
+       with 60 fingers. A whole sign-off run takes about a minute on 8 cores.
      - CI time in the README.
    * - R12
      - Supply rejection falls with the inner-loop gain and near triode at
@@ -121,8 +125,12 @@ Later cases
        target, and the output overshoots. A short supply interruption does the
        same.
      - serious
-     - The discharge is held until the bias runs and the soft-start node has
-       been brought near 0 V.
+     - The discharge device turns on from about 0.5 V of supply, well before
+       the bias can start, and is held on for about 2 us after the bias runs,
+       some 40 time constants of the discharge. The release is timed rather than
+       sensed from rs. After an interruption an lvt diode empties the delay
+       node into vin, so the hold starts again. rs is released below 18 mV at
+       every corner.
      - startup (the reference settles for 20 us before the ramp), restart
        (a 3 us interruption), softstart_release.
    * - L2

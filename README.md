@@ -92,7 +92,7 @@ The project needs the `signoff` command, which judges what the project builds ag
 limits in signoff/wacrail.limits.toml. Only a last line of SIGNOFF PASS is signed off. The current
 state is SIGNOFF OPEN: every failing row is listed in signoff/pending.
 
-CI runs `.ci/run`, which installs make, Tcl and tcllib from Debian, checks that ngspice, signoff
+CI runs `.ci/run`, which installs make and Tcl from Debian, checks that ngspice, signoff
 and the sky130A kit are present, and runs `make test`. A whole `signoff run` took 55 s on 8 cores.
 
 ## Requirements
@@ -100,7 +100,7 @@ and the sky130A kit are present, and runs `make test`. A whole `signoff run` too
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| tclsh 8.6 with tcllib | the loop-fit testbench, the margin script and the tests |
+| tclsh 8.6 with tcltest | the loop-fit testbench, the margin script and the tests |
 | signoff | sign-off against the locked limits |
 | SKY130 PDK at $PDK_ROOT/sky130A | device models |
 
