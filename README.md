@@ -40,7 +40,7 @@ then lie in the left half plane, and the margin holds as the pass device's pole 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/wacrail.toml` on the circuit of commit 70a434b,
+The table is spec/table.md of `signoff run signoff/wacrail.toml` on commit 9177e34,
 at the five corners of the specification (tt, ss and ff at both ends of the temperature range) with
 30 mismatch samples for the accuracy rows. Every figure comes from the schematic netlists, because
 no layout is drawn yet. Rows not yet met are listed with their reasons in signoff/pending.
@@ -70,6 +70,7 @@ no layout is drawn yet. Rows not yet met are listed with their reasons in signof
 | Loop bench operating point, input current less the load | at least 8, at most 60 | 12.623 | uA | ss_cold cload=1e-11 iload=0.01 | 12.623 | 26.42 | met on the schematic |
 | Margin of the loop through Cm2, the outer loop held open | at least 45 | 46.091 | deg | ss_cold cload=3e-11 iload=0.0003 | 46.091 | 140.06 | met on the schematic |
 | Supply-rejection bench operating point, output | at least 1.17, at most 1.23 | 1.1979 | V | ss_hot cload=1e-10 iload=0.005 | 1.1979 | 1.1989 | met on the schematic |
+| Supply-rejection bench operating point, input current less the load | at least 8, at most 60 | 12.627 | uA | ss_cold cload=1e-10 iload=0.005 | 12.627 | 26.404 | met on the schematic |
 | Restart after a 3 us interruption, highest output | at most 1.3 | 1.1989 | V | ff_cold cload=1e-11 iload=0.0001 vdd=1.8 | 1.1978 | 1.1989 | met on the schematic |
 | Restart after a 3 us interruption, largest error from 1.2 V | at most 2 | 1.5399 | % | ss_hot cload=1e-11 iload=0.01 vdd=1.8 | 0.18917 | 1.5399 | met on the schematic |
 | Unit current source of the bias | at least 0.5, at most 2 | 0.62617 | uA | ss_cold | 0.62617 | 1.4984 | met |
@@ -77,7 +78,8 @@ no layout is drawn yet. Rows not yet met are listed with their reasons in signof
 
 The rows from "Loop bench operating point" down are the project's own. They hold the AC benches'
 operating points, the inner loop's margin, a restart after a 3 us supply interruption and the bias
-block to their bands.
+block to their bands. The quiescent current of 18.4 uA misses the 15 uA stretch goal, which gates
+nothing.
 
 ## Use
 
