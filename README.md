@@ -29,15 +29,6 @@ then lie in the left half plane, and the margin holds as the pass device's pole 
  VREF
 ```
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VIN | supply | 1.5 to 1.95 V input, source of the pass device and of every bias current |
-| VREF | input | 0.6 V reference into the soft-start filter, no DC current |
-| VOUT | output | 1.2 V, 0.1 to 10 mA, 10 to 100 pF |
-| VSS | ground | one ground for every block |
-
 ## Results
 
 The table is spec/table.md of `signoff run signoff/wacrail.toml` on commit 9177e34,
@@ -95,7 +86,17 @@ limits in signoff/wacrail.limits.toml. Only a last line of SIGNOFF PASS is signe
 state is SIGNOFF OPEN: every failing row is listed in signoff/pending.
 
 CI runs `.ci/run`, which installs make and Tcl from Debian, checks that ngspice, signoff
-and the sky130A kit are present, and runs `make test`. A whole `signoff run` took 55 s on 8 cores.
+and the sky130A kit are present, and runs `make test`. In a clean clone on 8 cores `.ci/run` took 60 s, of which `signoff run`
+took 54 s.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.5 to 1.95 V input, source of the pass device and of every bias current |
+| VREF | input | 0.6 V reference into the soft-start filter, no DC current |
+| VOUT | output | 1.2 V, 0.1 to 10 mA, 10 to 100 pF |
+| VSS | ground | one ground for every block |
 
 ## Requirements
 
