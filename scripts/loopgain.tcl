@@ -228,6 +228,21 @@ proc loopgain::phase_margin {freq values} {
 
 # Householder QR on column-normalized rows. A damping above zero adds
 # Marquardt rows sqrt(damping) times the identity in the normalized columns.
+# applies the Householder reflector to entries k and on of a vector
+proc loopgain::reflect {vector k reflector reflector_square} {
+    set dot 0.0
+    foreach a [lrange $vector $k end] v $reflector {
+        set dot [expr {$dot + $a*$v}]
+    }
+    set factor [expr {2.0*$dot/$reflector_square}]
+    set i $k
+    foreach v $reflector {
+        lset vector $i [expr {[lindex $vector $i] - $factor*$v}]
+        incr i
+    }
+    return $vector
+}
+
 proc loopgain::solve_least_squares {rows rhs {damping 0.0}} {
     set width [llength [lindex $rows 0]]
     set columns {}
@@ -276,29 +291,9 @@ proc loopgain::solve_least_squares {rows rhs {damping 0.0}} {
         lset reflector 0 [expr {[lindex $reflector 0] - $alpha}]
         set reflector_square [expr {2.0*($sum - $alpha*([lindex $reflector 0] + $alpha))}]
         for {set j $k} {$j < $width} {incr j} {
-            set column [lindex $columns $j]
-            set dot 0.0
-            foreach a [lrange $column $k end] v $reflector {
-                set dot [expr {$dot + $a*$v}]
-            }
-            set factor [expr {2.0*$dot/$reflector_square}]
-            set i $k
-            foreach v $reflector {
-                lset column $i [expr {[lindex $column $i] - $factor*$v}]
-                incr i
-            }
-            lset columns $j $column
+            lset columns $j [reflect [lindex $columns $j] $k $reflector $reflector_square]
         }
-        set dot 0.0
-        foreach a [lrange $rhs $k end] v $reflector {
-            set dot [expr {$dot + $a*$v}]
-        }
-        set factor [expr {2.0*$dot/$reflector_square}]
-        set i $k
-        foreach v $reflector {
-            lset rhs $i [expr {[lindex $rhs $i] - $factor*$v}]
-            incr i
-        }
+        set rhs [reflect $rhs $k $reflector $reflector_square]
     }
 
     # back substitution
@@ -516,6 +511,15 @@ proc loopgain::sort_by_magnitude {values} {
     }}} $values
 }
 
+# real roots as signed frequencies, smallest first
+proc loopgain::frequencies {roots fref} {
+    set reals {}
+    foreach root $roots {
+        lappend reals [expr {-[lindex $root 0]*$fref}]
+    }
+    sort_by_magnitude $reals
+}
+
 # Fits T(s) = A0 (1 + b1 s + b2 s^2) / ((1 + s/wp1)(1 + s/(Q wn) + s^2/wn^2)).
 # The result holds a0, fp1_hz, poles (complex with fn_hz and q, or real with
 # fp2_hz and fp3_hz), zeros (real with fz1_hz and fz2_hz, or complex with fz_hz
@@ -548,11 +552,7 @@ proc loopgain::fit {freq data} {
         dict set result fn_hz [expr {$magnitude*$fref}]
         dict set result q [expr {-$magnitude/(2.0*$re)}]
     } else {
-        set reals {}
-        foreach root $roots {
-            lappend reals [expr {-[lindex $root 0]*$fref}]
-        }
-        lassign [sort_by_magnitude $reals] fp1 fp2 fp3
+        lassign [frequencies $roots $fref] fp1 fp2 fp3
         dict set result fp1_hz $fp1
         dict set result poles real
         dict set result fp2_hz $fp2
@@ -568,11 +568,7 @@ proc loopgain::fit {freq data} {
         dict set result fz_hz [expr {$magnitude*$fref}]
         dict set result qz [expr {-$magnitude/(2.0*$re)}]
     } else {
-        set reals {}
-        foreach root $zeros {
-            lappend reals [expr {-[lindex $root 0]*$fref}]
-        }
-        lassign [sort_by_magnitude $reals] fz1 fz2
+        lassign [frequencies $zeros $fref] fz1 fz2
         dict set result zeros real
         dict set result fz1_hz $fz1
         dict set result fz2_hz $fz2
