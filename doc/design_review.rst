@@ -48,15 +48,17 @@ Findings on the first plan
      - Two long sources of unit W/L add 1 uA each into x and v1, so the
        mirror runs at twice the pair's current. The mirror's area, which
        matching needs, still puts the x pole near 2.9 MHz at tt, about twice
-       f_u. This remains open (phase_margin at ff_hot and the loop-fit rows in
-       signoff/pending).
+       f_u (loopfit bench, schematic, commit 9177e34). This remains open:
+       phase_margin at ff_hot and the loop-fit rows are in signoff/pending.
      - phase_margin over its grid at every corner.
    * - R5
      - The loop through Cm2, x, M4, v1, v2 and the pass device keeps little
        margin at 10 mA and 10 pF, and a break at fb does not show it.
      - serious
      - A second Middlebrook break in series with Cm2, with the outer loop held
-       open by an RC at fb. Cm2/Cm1 is 0.75 and Rm1 is 18.7 kOhm.
+       open by an RC at fb. Cm2/Cm1 is 0.75 and Rm1 is 18.7 kOhm. The inner
+       margin is 46 degrees or more at every corner in the sign-off run of
+       commit 9177e34 (schematic).
      - loop bench, pm_inner_deg, held by the row phase_margin_inner.
    * - R6
      - The first load-step estimate forced f_u to 2 MHz, which the output pole
@@ -91,13 +93,14 @@ Findings on the first plan
      - An accuracy split of 20, 1.5 and 8.5 mV fills the 30 mV window.
      - moderate
      - Mismatch 16 mV, systematic 8 mV and 6 mV in reserve. Divider legs are
-       930 um2 each. The schematic run gives a 3 sigma spread of 11.5 mV at tt.
+       930 um2 each. The sign-off run of commit 9177e34 on the schematic
+       gives a 3 sigma spread of 11.5 mV at tt.
      - vout_low, vout_high with 30 seeds.
    * - R11
      - 300 accuracy runs of a 250 us deck take 31 to 51 minutes.
      - moderate
      - The accuracy deck runs 100 us and the pass device is one kit instance
-       with 60 fingers. A whole sign-off run takes about a minute on 8 cores.
+       with 60 fingers. A whole sign-off run took 54 s on 8 cores in CI.
      - CI time in the README.
    * - R12
      - Supply rejection falls with the inner-loop gain and near triode at
@@ -129,8 +132,8 @@ Later cases
        the bias can start, and is held on for about 2 us after the bias runs,
        some 40 time constants of the discharge. The release is timed rather than
        sensed from rs. After an interruption an lvt diode empties the delay
-       node into vin, so the hold starts again. rs is released below 18 mV at
-       every corner.
+       node into vin, so the hold starts again. In the sign-off run of commit
+       9177e34 (schematic) rs is released below 18 mV at every corner.
      - startup (the reference settles for 20 us before the ramp), restart
        (a 3 us interruption), softstart_release.
    * - L2

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit and its testbenches were brought
-up, with its cause and the fix that is now in the design.
+up, with its cause and the fix that is now in the design. The figures come from
+ngspice runs of the schematic made at the time, at the typical corner unless a
+corner is named. CI does not repeat them.
 
 Bias and soft-start
 -------------------
@@ -86,8 +88,8 @@ Testbenches
 
 Light-load plateau read before the soft-start settled
    The accuracy bench sampled the 0.1 mA plateau 22 us after the soft-start
-   release, about 4 mV short of its final value. The plateaus now start at
-   40 us and are sampled after 56 us.
+   release, about 4 mV short of its final value. The load now stays at 0.1 mA
+   until 60 us, and that plateau is sampled from 56 us.
 
 Loop-fit data written to the project root
    ngspice wrote its wrdata files to its working directory, which was the
