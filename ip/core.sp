@@ -11,9 +11,9 @@ xs1 vin vbp rs fb v1 x vss wacrail_stage1
 xs2 vin vbp v1 x v2 vout vss wacrail_stage2
 
 * inner miller
-* 1.06 pf, so that cm2/cm1 = 0.76 keeps the inner loop above 55 degrees at tt
+* 1.08 pf, so that cm2/cm1 = 0.75 keeps the inner loop above 55 degrees at tt
 xcm1 v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* 19 kohm, above 1/gm2 (5.9 kohm) for a left-half-plane zero near the pole pair
+* 18.7 kohm, above 1/gm2 (7.5 kohm) for a left-half-plane zero near the pole pair
 xrm1 n1 v2 vss sky130_fd_pr__res_high_po w=1.41 l=80
 
 * active feedback

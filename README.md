@@ -86,8 +86,8 @@ limits in signoff/wacrail.limits.toml. Only a last line of SIGNOFF PASS is signe
 state is SIGNOFF OPEN: every failing row is listed in signoff/pending.
 
 CI runs `.ci/run`, which installs make and Tcl from Debian, checks that ngspice, signoff
-and the sky130A kit are present, and runs `make test`. In a clean clone on 8 cores `.ci/run` took 60 s, of which `signoff run`
-took 54 s.
+and the sky130A kit are present, and runs `make test`. In a clean clone of commit 9c7a738 on 8 cores, `.ci/run` took 60 s, of
+which `signoff run` took 54 s.
 
 ## Ports
 
