@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= regulate
 C ?= tt
 
-.PHONY: all demo check test sim clean
+.PHONY: all demo check test sim worst clean
 
 all: check
 
@@ -25,6 +25,25 @@ test: check
 
 sim:
 	signoff sim signoff/wacrail.toml $(B) --corner $(C)
+
+# the conditions where each loop row is tightest, one run folder each, in parallel
+worst:
+	@rm -rf build/worst; mkdir -p build/worst; \
+	sim="signoff sim signoff/wacrail.toml"; \
+	$$sim loop --corner ff_hot --at iload=1e-4 --at cload=1e-10 --out build/worst/outer -j 1 \
+	  > build/worst/outer.log 2>&1 & \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $$sim loop --corner $$corner --at iload=1e-4,3e-4,1e-3,3e-3,1e-2 --at cload=1e-11,3e-11 \
+	    --out build/worst/inner_$$corner -j 2 > build/worst/inner_$$corner.log 2>&1 & \
+	done; \
+	$$sim psr --corner ss_cold --at iload=5e-3 --at cload=1e-10 --out build/worst/psr -j 1 \
+	  > build/worst/psr.log 2>&1 & \
+	wait; status=0; \
+	for log in build/worst/*.log; do \
+	  grep -q '^Not a sign-off' $$log || { echo "$$log: the run did not finish"; status=1; }; \
+	done; \
+	grep -h '^row \(phase_margin\|phase_margin_inner\|psr\),' build/worst/*.log; \
+	exit $$status
 
 clean:
 	rm -rf build

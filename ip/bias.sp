@@ -1,24 +1,25 @@
 .subckt wacrail_bias vin vbp sten vss
 
 * beta multiplier
-* diode of the unit source, drawn exactly like every unit it feeds
-xpdiode vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w/l = 4 keeps every unit source in weak inversion, so m6 stays saturated at ff_hot
+* with the pass gate 0.23 v under vin
+xpdiode vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four units in parallel set the ratio k = 4
-xpk1 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpk2 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpk3 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpk4 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long for matching, w/l = 2 keeps the mirror saturated with 0.27 v across at ss_cold
+xpk1 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk2 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk3 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk4 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long for matching, w/l = 2 keeps the mirror saturated with 0.3 v across at ss_cold
 xndiode vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnmirror vbp vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * the k = 4 side sits in its own n-well tied to ksource, so body effect does not eat the
 * delta vgs across the resistor
-* 4 x 27.4 kohm sets 1.0 ua in the unit at tt
-xr1 vin r1 vss sky130_fd_pr__res_high_po w=0.69 l=57
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=57
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=57
-xr4 r3 ksource vss sky130_fd_pr__res_high_po w=0.69 l=57
+* 4 x 21.6 kohm sets 1.0 ua in the unit at tt
+xr1 vin r1 vss sky130_fd_pr__res_high_po_0p69 l=45
+xr2 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=45
+xr3 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=45
+xr4 r3 ksource vss sky130_fd_pr__res_high_po_0p69 l=45
 
 * start-up latch
 * kick, four times the hold-down so that the latch always flips
@@ -26,7 +27,7 @@ xkick vbp sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 p
 * weak hold-down of the delay node
 xhold delay sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * unit copy of the bias current
-xcharge delay vbp vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcharge delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1 pf holds sten high for about 2 us after the bias runs on a 10 us ramp
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -7,18 +7,21 @@
 
 xbias vin vbp sten vss wacrail_bias
 xsoft vref sten rs vss wacrail_softstart
-xs1 vin vbp rs fb v1 x vss wacrail_stage1
+xs1 vin vbp rs fb v1 x tail vss wacrail_stage1
 xs2 vin vbp v1 x v2 vout vss wacrail_stage2
 
 * inner miller
-* 1.08 pf, so that cm2/cm1 = 0.75 keeps the inner loop above 55 degrees at tt
-xcm1 v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* 18.7 kohm, above 1/gm2 (7.5 kohm) for a left-half-plane zero near the pole pair
-xrm1 n1 v2 vss sky130_fd_pr__res_high_po w=1.41 l=80
+* 2.2 pf, set by supply rejection: beta gm1 / (w cm1) is near 37 db at 10 khz at ss_cold
+xcm1a v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcm1b v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* 7.2 kohm, 3.3 kohm above 1/gm2: enough lead for the inner loop at 30 pf, little enough
+* gain above the x pole for the inner loop at 10 pf
+xrm1 n1 v2 vss sky130_fd_pr__res_high_po_1p41 l=30
 
 * active feedback
-* 0.81 pf sets f_u = beta gm1 / cm2 near 1.2 mhz at tt
-xcm2 cm x sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 2.0 pf sets f_u = beta gm1 / (cm2 + cm1 / a3) near 1.1 mhz at tt
+xcm2a cm x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcm2b cm x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * wire loads
 cw1 v1 vss 10f
@@ -26,5 +29,6 @@ cw2 v2 vss 20f
 cwx x vss 10f
 cwr rs vss 5f
 cwb vbp vss 10f
+cwt tail vss 5f
 
 .ends wacrail_core

@@ -2,14 +2,14 @@
 
 * filter resistor
 * 8 x 124.5 kohm at minimum width, just under 1 mohm
-xr1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=124
-xr8 r7 rs vss sky130_fd_pr__res_high_po w=0.35 l=124
+xr1 vref r1 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l=124
+xr8 r7 rs vss sky130_fd_pr__res_high_po_0p35 l=124
 
 * filter capacitor
 * 3 x 1.37 pf for tau near 4 us, each plate inside the 30 um limit of the generator

@@ -73,27 +73,34 @@ proc handterms::figures {freq vectors {low_hz 1.0} {cap_hz 1e5} {c2_hz 1e6}} {
 # hand terms of this circuit
 #
 #   A0    = beta A1 A2 A3, with Ak = gmk Rk
-#   w_u   = beta gm1 / Cm2
+#   w_u   = beta gm1 / (Cm2 + Cm1/A3)
 #   w_p1  = w_u / A0
-#   w_n^2 = gm2 gm3 Cm2 / (CL' Cm1 C2), CL' = CL + Cm2 (1 + gm7/gmfb)
+#   w_n^2 = 1/b2, b2 = Cm1 [C2 (CL + Cm2 (1 + k))/gm2 + (CL (Cm2 + Cx) + Cm2 Cx)/gmfb]
+#                      / (Cm2 gm3 + Cm1 gm3/A3)
 #   w_za  = 2 gmfb / (Cm2 + Cx)
 #   w_zb  = 1 / (Cm1 (Rm1 - 1/gm2))
 #
 # gm1 is the pair with its mirror into v1, gm2 is M5, gm3 the pass device,
-# gmfb the mirror diode at x and gm7 the feedforward device. The pair comes
-# from the outer Miller loop with Cm1 and Rm1 around M5; the x-node pole
-# gmfb/(Cm2 + Cx), which brings the first zero with it, is not among the three
-# poles.
+# gmfb the mirror diode at x and k = gm7/gmfb the feedforward ratio. The
+# terms come from the node equations of x, v1, v2 and vout with the
+# capacitance at v1 left out. Cm1 across stage 2 loads the outer Miller loop
+# by Cm1/A3, which lowers w_u. The x node sets most of b2, so the pole pair
+# lies near sqrt(w_x gm3 Cm2 / (CL Cm1)), w_x = gmfb/(Cm2 + Cx); the mirror
+# puts its zero at 2 w_x, where the half of the pair's current that bypasses
+# x catches up.
 proc handterms::derive {figures cload} {
     variable pi
     dict with figures {}
     if {$rm1 <= 1.0/$gm2} {
         error "handterms: Rm1 of $rm1 Ohm is not above 1/gm2, so its zero is not in the left half plane"
     }
+    set k [expr {$gm7/$gmfb}]
     set a0 [expr {$beta*$a1*$a2*$a3}]
-    set wu [expr {$beta*$gm1/$cm2}]
-    set cl_eff [expr {$cload + $cm2*(1.0 + $gm7/$gmfb)}]
-    set wn [expr {sqrt($gm2*$gm3*$cm2/($cl_eff*$cm1*$c2))}]
+    set wu [expr {$beta*$gm1/($cm2 + $cm1/$a3)}]
+    set stage2 [expr {$c2*($cload + $cm2*(1.0 + $k))/$gm2}]
+    set xnode [expr {($cload*($cm2 + $cx) + $cm2*$cx)/$gmfb}]
+    set b2 [expr {$cm1*($stage2 + $xnode)/($cm2*$gm3 + $cm1*$gm3/$a3)}]
+    set wn [expr {1.0/sqrt($b2)}]
     set wza [expr {2.0*$gmfb/($cm2 + $cx)}]
     set wzb [expr {1.0/($cm1*($rm1 - 1.0/$gm2))}]
     dict create a0 $a0 \

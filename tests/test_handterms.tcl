@@ -14,19 +14,26 @@ set known [dict create beta 0.5 a1 40.0 a2 150.0 a3 5.0 gm1 20e-6 gm2 1e-4 gm3 1
     gm7 80e-6 gmfb 40e-6 cm1 1e-12 cm2 1e-12 cx 0.6e-12 c2 0.5e-12 rm1 2e4]
 
 # A0 = 0.5 * 40 * 150 * 5 = 15000
-# w_u = 0.5 * 20u / 1p = 1e7, f_u = 1.59155 MHz, f_p1 = f_u / 15000
-# CL' = 100p + 1p * (1 + 80u/40u) = 103p
-# w_n^2 = 1e-4 * 1e-3 * 1p / (103p * 1p * 0.5p), f_n = 7.01315 MHz
+# w_u = 0.5 * 20u / (1p + 1p/5) = 8.33333e6, f_u = 1.32629 MHz, f_p1 = f_u / 15000
+# k = 80u/40u = 2
+# b2 = 1p * [0.5p * (100p + 3p)/100u + (100p * 1.6p + 1p * 0.6p)/40u] / (1p * 1m * 1.2)
+#    = 1p * (5.15e-19 + 4.015e-18) / 1.2e-15 = 3.775e-15, f_n = 2.59040 MHz
 # w_za = 2 * 40u / 1.6p = 5e7, w_zb = 1 / (1p * (20k - 10k)) = 1e8
 test derive-1 {hand terms of known figures} -body {
     set terms [handterms::derive $known 100e-12]
     list [close_to [dict get $terms a0] 15000.0] \
-        [close_to [dict get $terms fu_hz] 1591549.4309189535] \
-        [close_to [dict get $terms fp1_hz] [expr {1591549.4309189535/15000.0}]] \
-        [close_to [dict get $terms fn_hz] [expr {sqrt(1e-4*1e-3*1e-12/(103e-12*1e-12*0.5e-12))/(2*acos(-1.0))}]] \
+        [close_to [dict get $terms fu_hz] [expr {8.333333333333333e6/(2*acos(-1.0))}]] \
+        [close_to [dict get $terms fp1_hz] [expr {8.333333333333333e6/(2*acos(-1.0))/15000.0}]] \
+        [close_to [dict get $terms fn_hz] [expr {1.0/sqrt(3.775e-15)/(2*acos(-1.0))}]] \
         [close_to [dict get $terms fz_low_hz] 7957747.154594767] \
         [close_to [dict get $terms fz_high_hz] 15915494.309189535]
 } -result {1 1 1 1 1 1}
+
+test derive-4 {the x node sets most of the pole pair, so a slower x lowers it} -body {
+    set fast [handterms::derive $known 100e-12]
+    set slow [handterms::derive [dict replace $known gmfb 20e-6 gm7 40e-6] 100e-12]
+    expr {[dict get $slow fn_hz] < 0.75*[dict get $fast fn_hz]}
+} -result 1
 
 test derive-2 {the Rm1 zero stays the higher one when Rm1 grows past the x zero} -body {
     set terms [handterms::derive [dict replace $known rm1 10.5e3] 100e-12]

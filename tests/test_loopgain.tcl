@@ -211,12 +211,13 @@ test margin-unstable {three poles past -180 deg give a negative margin} -body {
 
 test margin-3 {margin.tcl on the ngspice fixture} -body {
     lassign [run_margin [file join $cases middlebrook_loop.txt]] status output
-    lassign [split $output \n] pm_line ugf_line
+    lassign [split $output \n] pm_line ugf_line gain_line
     regexp {^pm_deg = (\S+)$} $pm_line -> pm
     regexp {^ugf_hz = (\S+)$} $ugf_line -> ugf
+    regexp {^dc_gain_db = (\S+)$} $gain_line -> gain
     list $status [llength [split $output \n]] [expr {abs($pm - $two_pole_pm) < 0.1}] \
-        [expr {[relative_error $ugf $two_pole_f] < 2e-3}]
-} -result {0 2 1 1}
+        [expr {[relative_error $ugf $two_pole_f] < 2e-3}] [expr {abs($gain - 60.0) < 0.01}]
+} -result {0 3 1 1 1}
 
 test margin-4 {margin.tcl names a tagged loop's figures} -body {
     lassign [run_margin [file join $cases middlebrook_loop.txt] inner] status output
