@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= regulate
 C ?= tt
 
-.PHONY: all demo check test sim worst clean
+.PHONY: all demo check test sim worst crossings clean
 
 all: check
 
@@ -43,6 +43,27 @@ worst:
 	  grep -q '^Not a sign-off' $$log || { echo "$$log: the run did not finish"; status=1; }; \
 	done; \
 	grep -h '^row \(phase_margin\|phase_margin_inner\|psr\),' build/worst/*.log; \
+	exit $$status
+
+# each crossing corner once, one run folder each, outside CI
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ss_cold_low_rc ss_hot_low_rc \
+  ff_cold_high_rc ff_hot_high_rc ff_cold_low_vin ff_hot_low_vin
+
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings; \
+	sim="signoff sim crossings/wacrail.toml"; \
+	for corner in $(CROSSINGS); do \
+	  ( $$sim bias regulate startup --corner $$corner --out build/crossings/$$corner -j 1 \
+	      > build/crossings/$$corner.log 2>&1; \
+	    $$sim loop --corner $$corner --at iload=1e-4,3e-4,1e-3 --at cload=1e-11,3e-11,1e-10 \
+	      --out build/crossings/$$corner.loop -j 1 >> build/crossings/$$corner.log 2>&1 ) & \
+	done; \
+	wait; status=0; \
+	for corner in $(CROSSINGS); do \
+	  test "$$(grep -c '^Not a sign-off' build/crossings/$$corner.log)" = 2 || \
+	    { echo "$$corner: a run did not finish"; status=1; }; \
+	done; \
+	grep -h '^row' build/crossings/*.log | grep -v '^row function_tt' | sort; \
 	exit $$status
 
 clean:

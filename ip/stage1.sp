@@ -1,7 +1,7 @@
 .subckt wacrail_stage1 vin vbp rs fb v1 x tail vss
 
 * tail
-* five units, 2.5 ua a side, so the tail pole of the pair sits near 25 times f_u
+* five units, 2.5 ua a side, so the pair's tail pole sits near 15 times f_u
 xm0a tail vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm0b tail vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm0c tail vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -9,10 +9,9 @@ xm0d tail vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 xm0e tail vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
-* lvt for headroom at ss_cold and 1.5 v. 48 um2 holds the pair's share of the output
-* spread near 4 mv sigma (avt 10.9 mv um) and halves the gate load on the tail
-xm1 v1 fb tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm2 x rs tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* lvt for headroom at ss_cold and 1.5 v, 96 um2 because its avt is 10.9 mv um
+xm1 v1 fb tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2 x rs tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror
 * 64 um2 for matching, kept in weak inversion
