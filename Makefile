@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= regulate
 C ?= tt
 
-.PHONY: all demo check test sim worst crossings clean
+.PHONY: all demo check layout picture test sim worst crossings clean
 
 all: check
 
@@ -14,7 +14,20 @@ demo:
 check:
 	tclsh tests/all.tcl
 
-test: check
+# the drawn core, from a clean folder so that no stale cell is read back
+PDK_ROOT ?= /opt/pdk
+layout:
+	@rm -rf build/gds; mkdir -p build/gds
+	@cd build/gds && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1
+	@test -s build/gds/wacrail_core.gds || { tail -n 20 build/gds/magic.log; echo "layout: no GDS written"; exit 1; }
+
+# doc/core.png from the drawn core; needs the kit's Python with the klayout module
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) scripts/core_picture.py build/gds/wacrail_core.gds doc/core.png
+
+test: check layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

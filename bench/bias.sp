@@ -23,7 +23,7 @@ cload vout 0 {cload}
 ebuf gate 0 xcore.vbp 0 1
 vdrain drain 0 pwl(0 0 10u 0.9)
 vunit drain unit 0
-xunit unit gate vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit unit gate vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

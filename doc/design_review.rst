@@ -146,3 +146,128 @@ Later cases
        project's own comparing its start-up settling time with the
        transistors.
      - Not built yet: listed in signoff/pending with the model.
+
+Review of the first circuit
+---------------------------
+
+The circuit that first regulated at the typical corner was read as a design
+review, with trial runs that changed one or two sizes in a scratch copy. The
+fixes below are in the circuit now. Unless a run is named, the figures come
+from the sign-off run of commit RUNCOMMIT, with the core extracted and the pass
+device and divider as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Outer margin 38.9 deg at ff_hot, 0.1 mA, 100 pF. The x pole sat near
+       2 f_u, the gates of M7 loaded x, and every lever that helped this
+       margin cost either the inner margin or supply rejection.
+     - serious
+     - The three rows are judged together at their worst conditions
+       (``make worst``). M7 is short (W/L 16 at L 0.5), the mirror runs at
+       twice the pair's current, stage 2 runs at 12 uA with a short M5,
+       Rm1 is 7.2 kOhm and the tail 5 uA. Cm1 (2.2 pF) is set by supply
+       rejection and Cm2 (2.0 pF) by f_u. Outer margin 53.4 deg at ff_hot,
+       inner margin 51.0 deg at ss_cold, 0.3 mA, 30 pF, supply rejection
+       37.1 dB at ss_cold.
+     - phase_margin, phase_margin_inner, psr over their grids.
+   * - C2
+     - M6 left saturation at ff_hot and 0.1 mA, where the pass gate sits
+       0.23 V under the input; stage 2's gain fell from 153 to 19.
+     - serious
+     - Every unit source is drawn at W/L 4 (W 8, L 2), so the bias runs in
+       weak inversion and M6 saturates at 0.12 V. The DC loop gain is held
+       at 62 dB or more, which keeps 1.2 V / T0 under 1 mV of the 8 mV that
+       the accuracy budget holds for load, line, temperature and leakage.
+       Least value 65.6 dB, at ss_hot and 10 mA.
+     - loop_dc_gain at every corner and load.
+   * - C3
+     - Hand terms 5 to 10 times off: the hand pole pair ignored the x node and
+       the hand f_u ignored Cm1, and the fit could not place its zeros.
+     - serious
+     - The x node is sped up (C1) and the hand terms are derived again: f_u
+       carries Cm1/A3, and the pole pair comes from the x node and stage 2
+       together. Gain, dominant pole and f_u agree within 1.05 and the pair
+       within 1.6. The zeros do not: the fit places one of them in the right
+       half plane, for the phase of the poles beyond its band. The row stays
+       in signoff/pending with three attempts.
+     - loop_fit_mag, loop_fit_phase, hand_terms; the derivation's
+       known-answer tests in ``make check``.
+   * - C4
+     - Supply rejection did not follow f_u.
+     - moderate
+     - At 10 kHz it follows beta gm1 / (w Cm1) at ss_cold, the loop gain
+       from the output to the pass gate, so Cm1 is sized from it and f_u is
+       set by Cm2. Every sizing was judged on the psr bench at ss_cold.
+     - psr at every corner; ``make worst``.
+   * - C5
+     - Start-up settling at 1.55 % against 2 % at ss_hot, with the drawn
+       core still to add wiring to the soft-start.
+     - moderate
+     - The soft-start resistor is six units (0.75 MOhm, tau 3.1 us at
+       typical). Settling is 0.63 % at ss_hot with the core extracted, and
+       0.68 % at the high-passive crossings.
+     - startup_settle, restart_settle; doc/crossings.rst.
+   * - C6
+     - The loop-gain library writes its own least squares and complex
+       arithmetic, which tcllib provides.
+     - minor
+     - Not changed yet. The model's parameter extraction will bring tcllib
+       into the project, and the library moves to it then.
+     - ``make check``.
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A fault that patches ip/bias.sp alone changes a schematic that no row
+       simulates once the core is drawn.
+     - serious
+     - The bias fault patches ip/bias.sp and layout/core.tcl together and
+       rebuilds the layout; function_tt catches it on the extracted core.
+     - The faults check of signoff/wacrail.toml.
+   * - D2
+     - A circuit slip moves the model and the transistors alike, so a row on
+       their difference cannot catch a model fault.
+     - serious
+     - The model fault will be held by a row on a figure of the model
+       itself. Not built yet: listed in signoff/pending with the model.
+     - signoff/pending.
+   * - D3
+     - The bias bench read the schematic bias, so bias_unit and
+       softstart_release never saw the drawn core.
+     - moderate
+     - The bias bench is built on wacrail_core through its ports and reads
+       the labelled nets sten, rs and vbp; a buffered copy of vbp drives a
+       unit replica in the bench.
+     - bias_unit, softstart_release on the extracted core.
+   * - D4
+     - Generic res_high_po names do not match the generator's devices, and a
+       wire load inside a child is refused by LVS.
+     - moderate
+     - Resistors use the width-named devices with l alone, every MOS gives
+       the layout's finger count as nf, and the core's wire loads went with
+       the layout key.
+     - lvs of signoff/wacrail_core.toml.
+   * - D5
+     - A layout fault with no build step is judged on the copied GDS.
+     - moderate
+     - ``make layout`` writes build/gds/wacrail_core.gds from a clean
+       folder and runs before sign-off; the layout fault rebuilds it.
+     - The faults check of signoff/wacrail_core.toml.

@@ -95,3 +95,69 @@ Loop-fit data written to the project root
    ngspice wrote its wrdata files to its working directory, which was the
    project root, so the loopfit bench could not find them in its run folder.
    The bench now runs ngspice from its run folder.
+
+Loop at every corner
+--------------------
+
+Inner loop lost with a faster second stage
+   Doubling the stage-2 current with M5 at L = 1 um raised gm2 but also doubled
+   the gate capacitance on v1. The inner loop's gain then stayed near 0 dB up
+   to 35 MHz and its margin fell to 13 degrees at ss_cold, 1 mA, 10 pF. M5 is
+   now short (L = 0.25 um), so the extra current speeds up stage 2 without
+   loading v1.
+
+Inner loop against Rm1 at two loads
+   A shorter Rm1 took the inner margin at 30 pF down to 27 degrees, because
+   the loop there needs the lead of the Rm1 zero. A longer one put the loop's
+   gain above the x pole over 0 dB at 10 pF. Rm1 is 7.2 kOhm, 3.3 kOhm above
+   1/gm2 at typical.
+
+Divider pole near f_u
+   The 1.41 um divider units put about 0.2 pF on fb, and with the input
+   device's gate that made a pole near 17 MHz, 11 degrees at three times f_u.
+   The units are now 0.69 um wide, 224 um2 a leg, and the pole sits near
+   55 MHz.
+
+Stage-2 load out of saturation at ff_hot
+   At ff_hot and 0.1 mA the pass gate sits 0.23 V under the input, and the
+   W/L 1 unit sources needed 0.23 V. The units are now W/L 4, which saturate
+   at 0.12 V.
+
+Output spread with a smaller pair
+   A 48 um2 pair raised the tail pole and the phase margin, but the output
+   spread grew to 5.8 mV sigma and vout_low kept only 7.5 mV of margin. The
+   pair is back at 96 um2 a device.
+
+Unit current read low after the finger change
+   When the schematics took the layout's finger counts, the bias bench's unit
+   replica was still one finger of 8 um, a different model bin from the
+   two-finger units, and read 0.48 uA at ss_cold. The replica now has two
+   fingers.
+
+Drawn core
+----------
+
+Boost gates on the dummy
+   The riser of the boost row's gate bar was placed on the first finger, a
+   dummy whose gate is tied to vin, so vbp was shorted to vin. LVS reported
+   vbp unmatched. The riser now sits on the second finger.
+
+Split gate contacts of M5
+   At L = 0.25 um the generator alternates the gate contacts between the top
+   and the bottom of the device. Both bars are joined by a metal1 link on
+   the device's left side.
+
+Narrow bridges between capacitor plates
+   Metal3 bridges 2 um high between the bottom plates of the soft-start
+   capacitors broke the spacing rule for wide metal3 (met3.3c) in Magic's
+   full rule deck. The gaps between the plates are now filled whole.
+
+Metal3 too near a capacitor
+   The via from the x and v1 links to their capacitor tops sat 0.8 um from
+   the MIM edge, inside the 1.34 um that capm.11 asks for unrelated metal3.
+   The vias moved 0.7 um out.
+
+Bias fault no longer caught
+   With the core extracted, the bias fault that patched ip/bias.sp alone
+   changed nothing that a row simulated. It now patches the layout script as
+   well and rebuilds the layout.

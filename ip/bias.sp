@@ -3,12 +3,12 @@
 * beta multiplier
 * w/l = 4 keeps every unit source in weak inversion, so m6 stays saturated at ff_hot
 * with the pass gate 0.23 v under vin
-xpdiode vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpdiode vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four units in parallel set the ratio k = 4
-xpk1 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpk2 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpk3 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpk4 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk1 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk2 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk3 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpk4 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * long for matching, w/l = 2 keeps the mirror saturated with 0.3 v across at ss_cold
 xndiode vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnmirror vbp vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -27,7 +27,7 @@ xkick vbp sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 p
 * weak hold-down of the delay node
 xhold delay sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * unit copy of the bias current
-xcharge delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcharge delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1 pf holds sten high for about 2 us after the bias runs on a 10 us ramp
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

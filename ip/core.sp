@@ -20,15 +20,7 @@ xrm1 n1 v2 vss sky130_fd_pr__res_high_po_1p41 l=30
 
 * active feedback
 * 2.0 pf sets f_u = beta gm1 / (cm2 + cm1 / a3) near 1.1 mhz at tt
-xcm2a cm x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xcm2b cm x sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-
-* wire loads
-cw1 v1 vss 10f
-cw2 v2 vss 20f
-cwx x vss 10f
-cwr rs vss 5f
-cwb vbp vss 10f
-cwt tail vss 5f
+xcm2a x cm sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcm2b x cm sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 .ends wacrail_core
