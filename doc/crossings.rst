@@ -58,7 +58,8 @@ Results
 
 Every row that these benches feed is met at every crossing. The figures
 below are the worst over each bench's conditions, from ``make crossings`` on
-commit 425b983, on the schematic (no layout was extracted for this run).
+commit f8b6bb2, with the core extracted and the pass device and divider as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -74,99 +75,100 @@ commit 425b983, on the schematic (no layout was extracted for this run).
      - rs at release (mV)
    * - sf_cold
      - 1.197
-     - 71.6
-     - 57.1
-     - 75.4
-     - 0.32
+     - 71.8
+     - 56.0
+     - 75.3
+     - 0.34
      - 1.197
-     - 0.72
-     - 12.1
+     - 0.73
+     - 13.2
    * - sf_hot
      - 1.198
-     - 57.9
-     - 65.4
-     - 75.4
-     - 0.25
+     - 58.1
+     - 64.7
+     - 75.0
+     - 0.30
      - 1.198
-     - 1.12
-     - 23.7
+     - 1.14
+     - 25.0
    * - fs_cold
      - 1.196
-     - 71.6
-     - 56.4
-     - 76.0
-     - 0.35
+     - 71.9
+     - 55.5
+     - 75.6
+     - 0.39
      - 1.197
-     - 0.72
-     - 12.9
+     - 0.71
+     - 14.1
    * - fs_hot
-     - 1.195
-     - 59.0
-     - 65.0
-     - 67.0
-     - 0.52
-     - 1.196
+     - 1.193
+     - 59.5
+     - 64.6
+     - 64.4
+     - 0.70
+     - 1.194
      - 1.12
-     - 25.7
+     - 26.4
    * - ss_cold_low_rc
      - 1.197
-     - 64.2
-     - 48.9
-     - 78.4
-     - 0.26
+     - 64.6
+     - 47.5
+     - 78.2
+     - 0.27
      - 1.197
      - 0.87
-     - 19.5
+     - 21.2
    * - ss_hot_low_rc
+     - 1.197
+     - 50.4
+     - 58.2
+     - 76.8
+     - 0.23
      - 1.198
-     - 50.0
-     - 58.9
-     - 77.4
-     - 0.21
-     - 1.198
-     - 1.36
-     - 34.3
+     - 1.38
+     - 35.5
    * - ff_cold_high_rc
      - 1.197
      - 75.3
-     - 69.9
-     - 74.7
-     - 0.66
+     - 68.6
+     - 74.5
+     - 0.77
      - 1.197
      - 0.68
-     - 7.7
+     - 8.2
    * - ff_hot_high_rc
-     - 1.198
+     - 1.197
      - 64.4
-     - 73.8
-     - 70.2
-     - 0.68
-     - 1.198
+     - 73.3
+     - 69.1
+     - 0.84
+     - 1.197
      - 1.02
-     - 16.9
+     - 17.5
    * - ff_cold_low_vin
      - 1.197
-     - 68.0
-     - 64.3
-     - 73.5
+     - 68.4
+     - 63.7
+     - 73.2
      - 0.28
      - 1.197
      - 0.84
-     - 13.0
+     - 13.9
    * - ff_hot_low_vin
      - 1.197
-     - 54.6
-     - 71.8
-     - 71.0
-     - 0.25
-     - 1.198
+     - 55.0
+     - 71.2
+     - 69.8
+     - 0.29
+     - 1.197
      - 1.32
-     - 27.0
+     - 28.1
 
-The outer margin is least at 0.1 mA and 100 pF at every crossing, 50.0 deg at
+The outer margin is least at 0.1 mA and 100 pF at every crossing, 50.4 deg at
 ss_hot_low_rc, where the low capacitors raise f_u while the hot pass device
 keeps the output pole low. The inner margin is least at 0.3 mA and 30 pF,
-48.9 deg at ss_cold_low_rc.
+47.5 deg at ss_cold_low_rc. The DC loop gain is least at fs_hot, 64.4 dB
+against the 62 dB of its row.
 
 Mended on the way
 -----------------
@@ -175,7 +177,7 @@ Before the soft-start resistor was shortened from eight units to six, the
 high-passive crossings left start-up settling at 1.83 % (ff_cold_high_rc) and
 1.95 % (ff_hot_high_rc) against the 2 % limit, because high resistance and
 high capacitance together stretch the soft-start time constant by 27 %. That
-run did not miss the row, so no corner or row was added, but its margin would
-not have survived the drawn core's wiring. With six units (tau near 3.1 us at
-typical) the same crossings settle within 0.68 %, and the sign-off corners
-within 0.53 %.
+run did not miss the row, so no corner or row was added, but it left little
+margin for the drawn core's wiring. With six units (tau near 3.1 us at
+typical) the same crossings settle within 0.84 % with the core extracted, and
+the sign-off corners within 0.63 %.

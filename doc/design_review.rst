@@ -153,7 +153,7 @@ Review of the first circuit
 The circuit that first regulated at the typical corner was read as a design
 review, with trial runs that changed one or two sizes in a scratch copy. The
 fixes below are in the circuit now. Unless a run is named, the figures come
-from the sign-off run of commit RUNCOMMIT, with the core extracted and the pass
+from the sign-off run of commit f8b6bb2, with the core extracted and the pass
 device and divider as schematics.
 
 .. list-table::
