@@ -64,27 +64,20 @@ proc gate {name i} {
     expr {([col $name [expr {$i - 1}]] + [col $name $i])/2.0}
 }
 
-# y of the gate contact strip on the top (side 1) or bottom (side -1) as drawn
-proc strip {name side} {
+# y of a feature at a given offset beyond the diffusion's edge, on the top (side 1) or
+# the bottom (side -1) as drawn
+proc edge {name side pfet nfet} {
     global devices
     dict with devices $name {}
-    set offset [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
     if {$flip eq "upsidedown"} {
         set side [expr {-$side}]
     }
-    expr {$y + $side*($w/2.0 + $offset)}
+    expr {$y + $side*($w/2.0 + ([string match *pfet* $type] ? $pfet : $nfet))}
 }
 
-# y of the guard ring's metal on the top (side 1) or bottom (side -1) as drawn
-proc ring {name side} {
-    global devices
-    dict with devices $name {}
-    set offset [expr {[string match *pfet* $type] ? 0.83 : 0.785}]
-    if {$flip eq "upsidedown"} {
-        set side [expr {-$side}]
-    }
-    expr {$y + $side*($w/2.0 + $offset)}
-}
+# the gate contact strip and the guard ring's metal
+proc strip {name side} {edge $name $side 0.32 0.275}
+proc ring {name side} {edge $name $side 0.83 0.785}
 
 # placement
 # nmos row: bias and start-up on the left, the mirror, M7 and M5 on the right
