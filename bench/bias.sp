@@ -19,7 +19,7 @@ cload vout 0 {cload}
 
 * unit replica
 * a copy of the unit source, its gate driven by a buffered copy of vbp so that it loads
-* nothing; the drain ramps with vin, so no junction conducts into a dead supply
+* nothing. Its drain ramps with vin, so no junction conducts into a dead supply.
 ebuf gate 0 xcore.vbp 0 1
 vdrain drain 0 pwl(0 0 10u 0.9)
 vunit drain unit 0
