@@ -460,23 +460,19 @@ trunk_taps rs $yr [t1 rs]
 stack [strip_x rss 1] $ys 3
 vwire m4 [strip_x rss 1] $ys 0.6 0.5
 
-# Cm2: top plates at x, bottom plates at cm
-vwire m4 145.0 [lindex [cap_top cm2a] 3] [lindex [cap_top cm2b] 1] 0.5
-vwire m3 146.0 [lindex [cap_bottom cm2a] 3] [lindex [cap_bottom cm2b] 1] 1.0
-set yx 24.0
-trunk_taps x $yx [t1 x]
-hwire m3 $yx $trunk_x(x) 131.8
-via 3 131.8 $yx
-hwire m4 $yx 131.8 [expr {[lindex [cap_top cm2a] 0] + 0.5}] 0.5
-
-# Cm1: top plates at v1, bottom plates at n1
-vwire m4 145.0 [lindex [cap_top cm1a] 3] [lindex [cap_top cm1b] 1] 0.5
-vwire m3 146.0 [lindex [cap_bottom cm1a] 3] [lindex [cap_bottom cm1b] 1] 1.0
-set y1 60.0
-trunk_taps v1 $y1 [t1 v1]
-hwire m3 $y1 $trunk_x(v1) 131.8
-via 3 131.8 $y1
-hwire m4 $y1 131.8 [expr {[lindex [cap_top cm1a] 0] + 0.5}] 0.5
+# Cm2 (top plates at x, bottom plates at cm) and Cm1 (top plates at v1, bottom plates at
+# n1): each pair's plates are joined, and its trunk reaches the lower top plate on metal3
+proc comp_cap {lower upper net y} {
+    global trunk_x
+    vwire m4 145.0 [lindex [cap_top $lower] 3] [lindex [cap_top $upper] 1] 0.5
+    vwire m3 146.0 [lindex [cap_bottom $lower] 3] [lindex [cap_bottom $upper] 1] 1.0
+    trunk_taps $net $y [t1 $net]
+    hwire m3 $y $trunk_x($net) 131.8
+    via 3 131.8 $y
+    hwire m4 $y 131.8 [expr {[lindex [cap_top $lower] 0] + 0.5}] 0.5
+}
+comp_cap cm2a cm2b x 24.0
+comp_cap cm1a cm1b v1 60.0
 
 # soft-start capacitors: tops at rs through the rs trunk, bottoms at vss
 set ytop 117.0
