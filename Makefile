@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= regulate
 C ?= tt
 
-.PHONY: all demo check layout picture test sim worst crossings clean
+.PHONY: all demo check model layout picture test sim worst crossings datasheet mismatch clean
 
 all: check
 
@@ -11,8 +11,14 @@ demo:
 	  signoff sim signoff/wacrail.toml $$bench --corner tt || exit 1; \
 	done
 
-check:
+check: model
 	tclsh tests/all.tcl
+
+# the real-number model's own testbench in Icarus
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/wacrail_tb.vvp model/wacrail.sv model/wacrail_tb.sv
+	vvp -n build/model/wacrail_tb.vvp
 
 # the drawn core, from a clean folder so that no stale cell is read back
 PDK_ROOT ?= /opt/pdk
@@ -77,6 +83,56 @@ crossings:
 	    { echo "$$corner: a run did not finish"; status=1; }; \
 	done; \
 	grep -h '^row' build/crossings/*.log | grep -v '^row function_tt' | sort; \
+	exit $$status
+
+# the datasheet's plots, one run folder a bench, three simulations at a time
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET_PLOTS := loop loadstep startup psr loadreg
+
+datasheet: layout
+	@rm -rf build/datasheet; mkdir -p build/datasheet; \
+	run() { \
+	  name=$$1; shift; \
+	  echo "signoff sim signoff/wacrail.toml $$* --out build/datasheet/$$name -j 3"; \
+	  signoff sim signoff/wacrail.toml "$$@" --out build/datasheet/$$name -j 3 \
+	    > build/datasheet/$$name.log 2>&1 || \
+	    { tail -n 20 build/datasheet/$$name.log; echo "datasheet: the $$name runs failed"; exit 1; }; \
+	}; \
+	run loop loop --corner tt --at iload=1e-4,1e-2 --at cload=1e-10; \
+	run loadstep loadstep --corner $(DATASHEET_CORNERS) --at cload=1e-10; \
+	run startup startup --corner $(DATASHEET_CORNERS) --at vdd=1.8 --at iload=1e-2 --at cload=1e-10; \
+	run psr psr --corner $(DATASHEET_CORNERS) --at iload=5e-3 --at cload=1e-10; \
+	run loadreg regulate --corner $(DATASHEET_CORNERS) \
+	  --at iload=1e-4,2e-4,5e-4,1e-3,2e-3,5e-3,1e-2 --at cload=1e-10
+	tclsh scripts/datasheet.tcl plots build/datasheet build/datasheet/plot
+	@for plot in $(DATASHEET_PLOTS); do \
+	  rm -f build/datasheet/plot/$$plot.png; \
+	  gnuplot -e "dir = 'build/datasheet/plot'" doc/plots/$$plot.gp 2> build/datasheet/plot/$$plot.err; \
+	  status=$$?; cat build/datasheet/plot/$$plot.err; \
+	  test $$status = 0 -a ! -s build/datasheet/plot/$$plot.err -a -s build/datasheet/plot/$$plot.png || \
+	    { echo "datasheet: gnuplot failed or warned on $$plot"; exit 1; }; \
+	done; \
+	for plot in $(DATASHEET_PLOTS); do cp build/datasheet/plot/$$plot.png doc/$$plot.png; done
+
+# output spread over mismatch samples, outside CI
+# A failed sample is counted in the summary, and the target then fails.
+MISMATCH_SAMPLES := 300
+
+mismatch: layout
+	@rm -rf build/mismatch; mkdir -p build/mismatch; status=0; \
+	sim="signoff sim signoff/wacrail.toml accuracy --samples $(MISMATCH_SAMPLES) -j 3"; \
+	echo "$$sim --corner tt --at vdd=1.5,1.95 --out build/mismatch/tt"; \
+	$$sim --corner tt --at vdd=1.5,1.95 --out build/mismatch/tt > build/mismatch/tt.log 2>&1 || status=1; \
+	echo "$$sim --corner ss_cold --at vdd=1.5 --out build/mismatch/ss_cold"; \
+	$$sim --corner ss_cold --at vdd=1.5 --out build/mismatch/ss_cold > build/mismatch/ss_cold.log 2>&1 || status=1; \
+	tclsh scripts/datasheet.tcl mismatch build/mismatch $(MISMATCH_SAMPLES) build/mismatch/plot tt:1.5 tt:1.95 ss_cold:1.5 || status=1; \
+	test -s build/mismatch/summary.txt || exit 1; \
+	cat build/mismatch/summary.txt; \
+	gnuplot -e "dir = 'build/mismatch/plot'" doc/plots/mismatch.gp 2> build/mismatch/plot/mismatch.err; \
+	plotted=$$?; cat build/mismatch/plot/mismatch.err; \
+	test $$plotted = 0 -a ! -s build/mismatch/plot/mismatch.err -a -s build/mismatch/plot/mismatch.png || \
+	  { echo "mismatch: gnuplot failed or warned"; exit 1; }; \
+	cp build/mismatch/plot/mismatch.png doc/mismatch.png; \
 	exit $$status
 
 clean:

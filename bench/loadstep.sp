@@ -18,6 +18,7 @@ cload vout 0 {cload}
 set num_threads=1
 save v(vout)
 tran 10n 100u
+wrdata loadstep.txt v(vout)
 meas tran v_before avg v(vout) from=58u to=60u
 meas tran v_low min v(vout) from=60u to=81u
 meas tran v_loaded avg v(vout) from=79u to=81u

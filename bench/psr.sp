@@ -20,6 +20,7 @@ let vout_op = v(vout)
 let ibias_ua = 1e6*(-i(vsup) - i(vload))
 print vout_op ibias_ua
 ac dec 10 100 10meg
+wrdata psr.txt vdb(vout)
 meas ac gain find vdb(vout) at=10k
 let psr_db = -gain
 print psr_db

@@ -17,6 +17,7 @@ cload vout 0 {cload}
 set num_threads=1
 save v(vout)
 tran 20n 80u
+wrdata startup.txt v(vout)
 meas tran vout_peak max v(vout)
 meas tran vmin min v(vout) from=50u to=80u
 meas tran vmax max v(vout) from=50u to=80u

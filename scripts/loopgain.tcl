@@ -1,37 +1,30 @@
 package require Tcl 8.6
+package require math::complexnumbers
+package require math::linearalgebra
 
 namespace eval loopgain {
+    namespace path {::math::complexnumbers ::math::linearalgebra}
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable sk_passes 20
     variable lm_steps 30
 }
 
-# complex arithmetic on {re im} pairs
-
-proc loopgain::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
+# complex numbers as {re im} pairs
 
 proc loopgain::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set scale [expr {$br*$br + $bi*$bi}]
-    if {$scale == 0.0} {
+    lassign $b re im
+    if {$re*$re + $im*$im == 0.0} {
         error "loopgain: complex division by zero"
     }
-    list [expr {($ar*$br + $ai*$bi)/$scale}] [expr {($ai*$br - $ar*$bi)/$scale}]
+    / $a $b
 }
 
 proc loopgain::cabs {a} {
-    lassign $a re im
-    expr {hypot($re, $im)}
+    mod $a
 }
 
 proc loopgain::cdeg {a} {
-    lassign $a re im
-    expr {atan2($im, $re)*180.0/acos(-1.0)}
+    expr {[arg $a]*180.0/acos(-1.0)}
 }
 
 proc loopgain::wrap_deg {angle} {
@@ -41,8 +34,7 @@ proc loopgain::wrap_deg {angle} {
 proc loopgain::polyval {coefficients p} {
     set sum {0.0 0.0}
     foreach c [lreverse $coefficients] {
-        lassign [cmul $sum $p] re im
-        set sum [list [expr {$re + $c}] $im]
+        set sum [+ [* $sum $p] [list $c 0.0]]
     }
     return $sum
 }
@@ -58,25 +50,53 @@ proc loopgain::check_pair {freq values what} {
 
 # wrdata reader
 
-# The file must come from ngspice's wrdata with wr_singlescale and wr_vecnames
-# set. Its first line is the header "frequency name name ...", and each later
-# row holds the frequency followed by the real and imaginary part of every
-# vector.
-proc loopgain::read_wrdata {path {count {}}} {
+# The header's fields, and every later row that is not blank as a list of
+# numbers, each row as wide as the header. Line numbers count from the header.
+proc loopgain::data_table {path who} {
     variable number_pattern
     if {![file isfile $path] || ![file readable $path]} {
-        error "loopgain: cannot read $path"
+        error "$who: cannot read $path"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
     set first [lsearch -not -regexp $lines {^\s*$}]
     if {$first < 0} {
-        error "loopgain: $path is empty"
+        error "$who: $path is empty"
     }
+    set header [regexp -all -inline {\S+} [lindex $lines $first]]
+    set width [llength $header]
+    set rows {}
+    for {set index [expr {$first + 1}]} {$index < [llength $lines]} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set number [expr {$index + 1}]
+        if {[llength $fields] != $width} {
+            error "$who: $path line $number has [llength $fields] columns, expected $width"
+        }
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "$who: $path line $number has a non-numeric field \"$field\""
+            }
+        }
+        lappend rows [list $number $fields]
+    }
+    if {[llength $rows] == 0} {
+        error "$who: $path has a header but no data"
+    }
+    list $header $rows
+}
+
+# The file must come from ngspice's wrdata with wr_singlescale and wr_vecnames
+# set. Its first line is the header "frequency name name ...", and each later
+# row holds the frequency followed by the real and imaginary part of every
+# vector.
+proc loopgain::read_wrdata {path {count {}}} {
+    lassign [data_table $path loopgain] header rows
 
     # header
-    set header [regexp -all -inline {\S+} [lindex $lines $first]]
     if {[lindex $header 0] ne "frequency"} {
         error "loopgain: $path has no wr_vecnames header starting with frequency"
     }
@@ -99,23 +119,10 @@ proc loopgain::read_wrdata {path {count {}}} {
     }
 
     # rows
-    set width [llength $header]
     set freq {}
     set vectors [lrepeat [llength $names] {}]
-    for {set index [expr {$first + 1}]} {$index < [llength $lines]} {incr index} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set number [expr {$index + 1}]
-        if {[llength $fields] != $width} {
-            error "loopgain: $path line $number has [llength $fields] columns, expected $width"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "loopgain: $path line $number has a non-numeric field \"$field\""
-            }
-        }
+    foreach row $rows {
+        lassign $row number fields
         set f [expr {double([lindex $fields 0])}]
         if {$f <= 0.0} {
             error "loopgain: $path line $number has a frequency that is not positive"
@@ -129,9 +136,6 @@ proc loopgain::read_wrdata {path {count {}}} {
             lset vectors $column end+1 [list [expr {double($re)}] [expr {double($im)}]]
             incr column
         }
-    }
-    if {[llength $freq] == 0} {
-        error "loopgain: $path has a header but no data"
     }
     if {[llength $freq] < 2} {
         error "loopgain: $path holds a single frequency point"
@@ -151,12 +155,7 @@ proc loopgain::middlebrook {tv ti} {
     }
     set result {}
     foreach v $tv i $ti {
-        lassign [cmul $v $i] pr pi
-        lassign $v vr vi
-        lassign $i ir ii
-        set numerator [list [expr {$pr - 1.0}] $pi]
-        set denominator [list [expr {$vr + $ir + 2.0}] [expr {$vi + $ii}]]
-        lappend result [cdiv $numerator $denominator]
+        lappend result [cdiv [- [* $v $i] {1.0 0.0}] [+ [+ $v $i] {2.0 0.0}]]
     }
     return $result
 }
@@ -226,88 +225,54 @@ proc loopgain::phase_margin {freq values} {
 
 # least squares
 
-# Householder QR on column-normalized rows. A damping above zero adds
-# Marquardt rows sqrt(damping) times the identity in the normalized columns.
-# applies the Householder reflector to entries k and on of a vector
-proc loopgain::reflect {vector k reflector reflector_square} {
-    set dot 0.0
-    foreach a [lrange $vector $k end] v $reflector {
-        set dot [expr {$dot + $a*$v}]
-    }
-    set factor [expr {2.0*$dot/$reflector_square}]
-    set i $k
-    foreach v $reflector {
-        lset vector $i [expr {[lindex $vector $i] - $factor*$v}]
-        incr i
-    }
-    return $vector
-}
-
+# Columns are scaled to unit length, so that the damping and the rank test
+# treat every coefficient alike. A damping above zero adds Marquardt rows
+# sqrt(damping) times the identity in the scaled columns. One unknown is
+# refused because tcllib reads a single-column matrix as a vector.
 proc loopgain::solve_least_squares {rows rhs {damping 0.0}} {
     set width [llength [lindex $rows 0]]
-    set columns {}
+    if {$width < 2} {
+        error "loopgain: least squares needs at least two unknowns"
+    }
+    if {[llength $rhs] != [llength $rows]} {
+        error "loopgain: least squares has [llength $rows] rows but [llength $rhs] right-hand values"
+    }
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "loopgain: least-squares rows differ in length"
+        }
+    }
     set norms {}
-    for {set j 0} {$j < $width} {incr j} {
-        set column [lsearch -all -inline -index $j -subindices $rows *]
-        set sum 0.0
-        foreach v $column {
-            set sum [expr {$sum + $v*$v}]
-        }
-        set norm [expr {sqrt($sum)}]
+    set scaled {}
+    foreach column [transpose $rows] {
+        set norm [norm_two $column]
         if {$norm == 0.0} {
-            error "loopgain: least-squares column $j is zero"
+            error "loopgain: least-squares column [llength $norms] is zero"
         }
-        set scaled {}
-        foreach v $column {
-            lappend scaled [expr {$v/$norm}]
-        }
-        if {$damping > 0.0} {
-            for {set i 0} {$i < $width} {incr i} {
-                lappend scaled [expr {$i == $j ? sqrt($damping) : 0.0}]
-            }
-        }
-        lappend columns $scaled
         lappend norms $norm
+        lappend scaled [scale_vect [expr {1.0/$norm}] $column]
     }
+    set scaled [transpose $scaled]
     if {$damping > 0.0} {
-        set rhs [concat $rhs [lrepeat $width 0.0]]
+        lappend scaled {*}[scale_mat [expr {sqrt($damping)}] [mkIdentity $width]]
+        lappend rhs {*}[mkVector $width 0.0]
     }
-    set height [llength $rhs]
-    if {$height < $width} {
+    if {[llength $rhs] < $width} {
         error "loopgain: least squares has fewer equations than unknowns"
     }
 
-    # triangularize
-    for {set k 0} {$k < $width} {incr k} {
-        set reflector [lrange [lindex $columns $k] $k end]
-        set sum 0.0
-        foreach v $reflector {
-            set sum [expr {$sum + $v*$v}]
-        }
-        set alpha [expr {[lindex $reflector 0] >= 0.0 ? -sqrt($sum) : sqrt($sum)}]
-        if {abs($alpha) < 1e-13} {
-            error "loopgain: least-squares system is rank deficient"
-        }
-        lset reflector 0 [expr {[lindex $reflector 0] - $alpha}]
-        set reflector_square [expr {2.0*($sum - $alpha*([lindex $reflector 0] + $alpha))}]
-        for {set j $k} {$j < $width} {incr j} {
-            lset columns $j [reflect [lindex $columns $j] $k $reflector $reflector_square]
-        }
-        set rhs [reflect $rhs $k $reflector $reflector_square]
+    # x = V S^-1 U' b
+    lassign [determineSVD $scaled] left singular right
+    if {[tcl::mathfunc::min {*}$singular] < 1e-13} {
+        error "loopgain: least-squares system is rank deficient"
     }
-
-    # back substitution
-    set solution [lrepeat $width 0.0]
-    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $rhs $k]
-        for {set j [expr {$k + 1}]} {$j < $width} {incr j} {
-            set sum [expr {$sum - [lindex $columns $j $k]*[lindex $solution $j]}]
-        }
-        lset solution $k [expr {$sum/[lindex $columns $k $k]}]
+    set projected {}
+    foreach column [transpose $left] value $singular {
+        lappend projected [expr {[dotproduct $column $rhs]/$value}]
     }
     set result {}
-    foreach v $solution norm $norms {
-        lappend result [expr {$v/$norm}]
+    foreach row $right norm $norms {
+        lappend result [expr {[dotproduct $row $projected]/$norm}]
     }
     return $result
 }
@@ -338,18 +303,9 @@ proc loopgain::rational {parameters powers} {
 proc loopgain::log_residuals {parameters powers data} {
     set residuals {}
     foreach model [rational $parameters $powers] t $data {
-        set ratio [cdiv $model $t]
-        lappend residuals [expr {log([cabs $ratio])}] [expr {[cdeg $ratio]*acos(-1.0)/180.0}]
+        lappend residuals {*}[log [cdiv $model $t]]
     }
     return $residuals
-}
-
-proc loopgain::sum_squares {values} {
-    set sum 0.0
-    foreach v $values {
-        set sum [expr {$sum + $v*$v}]
-    }
-    return $sum
 }
 
 # Sanathanan-Koerner passes, weighted by 1/|T D| so that the error is
@@ -369,21 +325,12 @@ proc loopgain::sk_fit {powers data} {
         set rhs {}
         foreach t $data power $powers d $denominators {
             set w [expr {1.0/([cabs $t]*$d)}]
-            set real_row {}
-            set imaginary_row {}
-            foreach j {0 1 2} {
-                lassign [lindex $power $j] re im
-                lappend real_row [expr {$w*$re}]
-                lappend imaginary_row [expr {$w*$im}]
+            set terms [lrange $power 0 2]
+            foreach p [lrange $power 1 3] {
+                lappend terms [- [* $t $p]]
             }
-            foreach j {1 2 3} {
-                lassign [cmul $t [lindex $power $j]] re im
-                lappend real_row [expr {-$w*$re}]
-                lappend imaginary_row [expr {-$w*$im}]
-            }
-            lappend rows $real_row $imaginary_row
-            lassign $t re im
-            lappend rhs [expr {$w*$re}] [expr {$w*$im}]
+            lappend rows {*}[scale_mat $w [transpose $terms]]
+            lappend rhs {*}[scale_vect $w $t]
         }
         set parameters [solve_least_squares $rows $rhs]
         set denominators {}
@@ -392,7 +339,8 @@ proc loopgain::sk_fit {powers data} {
         }
 
         # keep the best pass, since the passes need not converge on data the model cannot match
-        set cost [sum_squares [log_residuals $parameters $powers $data]]
+        set residuals [log_residuals $parameters $powers $data]
+        set cost [dotproduct $residuals $residuals]
         if {$best eq "" || $cost < [lindex $best 0]} {
             set best [list $cost $parameters]
         }
@@ -404,7 +352,7 @@ proc loopgain::sk_fit {powers data} {
 proc loopgain::lm_fit {parameters powers data} {
     variable lm_steps
     set residuals [log_residuals $parameters $powers $data]
-    set cost [sum_squares $residuals]
+    set cost [dotproduct $residuals $residuals]
     set damping 1e-3
     for {set step 0} {$step < $lm_steps} {incr step} {
         lassign $parameters n0 n1 n2 d1 d2 d3
@@ -413,30 +361,19 @@ proc loopgain::lm_fit {parameters powers data} {
             set p [lindex $power 1]
             set numerator [polyval [list $n0 $n1 $n2] $p]
             set denominator [polyval [list 1.0 $d1 $d2 $d3] $p]
-            set real_row {}
-            set imaginary_row {}
-            foreach j {0 1 2} {
-                lassign [cdiv [lindex $power $j] $numerator] re im
-                lappend real_row $re
-                lappend imaginary_row $im
+            set terms {}
+            foreach x [lrange $power 0 2] {
+                lappend terms [cdiv $x $numerator]
             }
-            foreach j {1 2 3} {
-                lassign [cdiv [lindex $power $j] $denominator] re im
-                lappend real_row [expr {-$re}]
-                lappend imaginary_row [expr {-$im}]
+            foreach x [lrange $power 1 3] {
+                lappend terms [- [cdiv $x $denominator]]
             }
-            lappend rows $real_row $imaginary_row
+            lappend rows {*}[transpose $terms]
         }
-        set negative {}
-        foreach r $residuals {
-            lappend negative [expr {-$r}]
-        }
-        set trial {}
-        foreach value $parameters delta [solve_least_squares $rows $negative $damping] {
-            lappend trial [expr {$value + $delta}]
-        }
+        set delta [solve_least_squares $rows [scale_vect -1.0 $residuals] $damping]
+        set trial [add_vect $parameters $delta]
         set trial_residuals [log_residuals $trial $powers $data]
-        set trial_cost [sum_squares $trial_residuals]
+        set trial_cost [dotproduct $trial_residuals $trial_residuals]
         if {$trial_cost < $cost} {
             set parameters $trial
             set residuals $trial_residuals
@@ -482,8 +419,7 @@ proc loopgain::cubic_roots {d1 d2 d3} {
             if {[cabs $slope] == 0.0} {
                 break
             }
-            lassign [cdiv [polyval $coefficients $root] $slope] re im
-            set root [list [expr {[lindex $root 0] - $re}] [expr {[lindex $root 1] - $im}]]
+            set root [- $root [cdiv [polyval $coefficients $root] $slope]]
         }
         lappend others $root
     }
@@ -575,7 +511,7 @@ proc loopgain::fit {freq data} {
     }
 
     set residuals [log_residuals $parameters $powers $data]
-    dict set result rms_residual [expr {sqrt([sum_squares $residuals]/[llength $residuals])}]
+    dict set result rms_residual [expr {sqrt([dotproduct $residuals $residuals]/[llength $residuals])}]
     dict set result curve [rational $parameters $powers]
     return $result
 }

@@ -38,7 +38,7 @@ proc factor_phase {factor f} {
 proc transfer_at {f a0 zeros poles} {
     set value [list $a0 0.0]
     foreach zero $zeros {
-        set value [loopgain::cmul $value [factor_value $zero $f]]
+        set value [math::complexnumbers::* $value [factor_value $zero $f]]
     }
     foreach pole $poles {
         set value [loopgain::cdiv $value [factor_value $pole $f]]
@@ -109,6 +109,25 @@ proc run_margin {file args} {
     }
     list $status $output
 }
+
+# complex numbers
+
+test complex-1 {division, magnitude and angle of known values} -body {
+    list [loopgain::cdiv {1.0 2.0} {3.0 -4.0}] [loopgain::cabs {3.0 -4.0}] \
+        [format %.9g [loopgain::cdeg {-1.0 1.0}]] [format %.9g [loopgain::cdeg {0.0 -2.0}]]
+} -result {{-0.2 0.4} 5.0 135 -90}
+
+test complex-2 {1 + 2p + 3p^2 at p = j} -body {
+    loopgain::polyval {1.0 2.0 3.0} {0.0 1.0}
+} -result {-2.0 2.0}
+
+test complex-error-zero {division by zero is an error} -body {
+    loopgain::cdiv {1.0 1.0} {0.0 0.0}
+} -returnCodes error -result {loopgain: complex division by zero}
+
+test complex-error-garbled {a divisor that is not a pair is an error} -body {
+    loopgain::cdiv {1.0 1.0} {2.0}
+} -returnCodes error -match glob -result {*empty string*}
 
 # wrdata reader
 
@@ -304,6 +323,49 @@ test margin-script-usage {margin.tcl exits 1 without a file} -body {
     catch {exec [info nameofexecutable] $margin_script 2>@1} output options
     lindex [dict get $options -errorcode] 2
 } -result 1
+
+# least squares
+
+test least-squares-1 {a consistent system gives its exact solution} -body {
+    set x [loopgain::solve_least_squares {{1.0 0.0} {0.0 1.0} {1.0 1.0} {1.0 -1.0}} {2.0 -3.0 -1.0 5.0}]
+    list [expr {abs([lindex $x 0] - 2.0) < 1e-12}] [expr {abs([lindex $x 1] + 3.0) < 1e-12}]
+} -result {1 1}
+
+test least-squares-2 {a cubic over ten decades, rows weighted as in the fit} -body {
+    set rows {}
+    set rhs {}
+    for {set k -5} {$k <= 5} {incr k} {
+        set f [expr {10.0**$k}]
+        set w [expr {1.0/(1.0 + $f**3)}]
+        lappend rows [list $w [expr {$w*$f}] [expr {$w*$f**2}] [expr {$w*$f**3}]]
+        lappend rhs [expr {$w*(2.0 - 3.0*$f + 0.5*$f**2 + 1e-3*$f**3)}]
+    }
+    set worst 0.0
+    foreach value [loopgain::solve_least_squares $rows $rhs] reference {2.0 -3.0 0.5 1e-3} {
+        set worst [expr {max($worst, [relative_error $value $reference])}]
+    }
+    expr {$worst < 1e-10}
+} -result 1
+
+# columns of length 2 and 0.5 scale to unit length, where damping 3 divides by 4
+test least-squares-damped {damping acts on the scaled columns} -body {
+    set x [loopgain::solve_least_squares {{2.0 0.0} {0.0 0.5}} {2.0 4.0} 3.0]
+    list [expr {[relative_error [lindex $x 0] 0.25] < 1e-12}] [expr {[relative_error [lindex $x 1] 2.0] < 1e-12}]
+} -result {1 1}
+
+foreach {name rows rhs pattern} {
+    row-length {{1.0 2.0} {2.0}} {1.0 2.0} {*rows differ in length}
+    rhs-length {{1.0 2.0} {2.0 1.0}} {1.0 2.0 3.0} {*2 rows but 3 right-hand values}
+    zero-column {{1.0 0.0} {2.0 0.0} {3.0 0.0}} {1.0 2.0 3.0} {*column 1 is zero}
+    rank {{1.0 2.0} {2.0 4.0} {3.0 6.0}} {1.0 2.0 3.0} {*rank deficient}
+    short {{1.0 2.0 3.0}} {1.0} {*fewer equations than unknowns}
+    one-unknown {{1.0} {2.0}} {1.0 2.0} {*at least two unknowns}
+    text {{1.0 abc} {2.0 1.0}} {1.0 2.0} {*expected floating-point number*}
+} {
+    test least-squares-error-$name "rejects $rows" -body {
+        loopgain::solve_least_squares $rows $rhs
+    } -returnCodes error -match glob -result $pattern
+}
 
 # rational fit
 

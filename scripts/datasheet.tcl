@@ -1,0 +1,698 @@
+#!/usr/bin/env tclsh
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+
+namespace eval datasheet {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
+    variable suffixes {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
+    variable vout_low 1.17
+    variable vout_high 1.23
+    variable startup_band_pct 2.0
+}
+
+proc datasheet::number {text what} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        error "datasheet: $what \"$text\" is not a number"
+    }
+    expr {double($text)}
+}
+
+proc datasheet::numbers {values what} {
+    set result {}
+    foreach value $values {
+        lappend result [number $value $what]
+    }
+    return $result
+}
+
+# reading
+
+proc datasheet::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "datasheet: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "datasheet: $path is empty"
+    }
+    return $text
+}
+
+# rows of exactly width numbers, blank lines skipped
+proc datasheet::parse_columns {text width what} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "datasheet: $what line $number has [llength $fields] columns, expected $width"
+        }
+        lappend rows [numbers $fields "$what line $number"]
+    }
+    if {[llength $rows] < 2} {
+        error "datasheet: $what holds fewer than two rows"
+    }
+    return $rows
+}
+
+proc datasheet::read_columns {path width} {
+    parse_columns [read_text $path] $width $path
+}
+
+# "name = number" lines of an ngspice log, each name exactly once
+proc datasheet::log_figures {text names what} {
+    set result {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
+        if {[llength $found] == 0} {
+            error "datasheet: $what prints no $name"
+        }
+        if {[llength $found] > 2} {
+            error "datasheet: $what prints $name more than once"
+        }
+        dict set result $name [number [lindex $found 1] "$what $name"]
+    }
+    return $result
+}
+
+# values.csv rows of one specification row, as {where value} pairs
+proc datasheet::csv_rows {text row what} {
+    set result {}
+    set lines [split [string trim $text] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "datasheet: $what has no values.csv header"
+    }
+    foreach line [lrange $lines 1 end] {
+        set line [string trim $line]
+        if {![regexp {^([^,"]+),("[^"]*"|[^,"]*),([^,"]+),([^,"]*),([^,"]*)$} $line -> name where value]} {
+            error "datasheet: $what has an unparsed line \"$line\""
+        }
+        if {$name eq $row} {
+            lappend result [list [string trim $where \"] [number $value "$what $row"]]
+        }
+    }
+    if {[llength $result] == 0} {
+        error "datasheet: $what holds no $row row"
+    }
+    return $result
+}
+
+# "tt cload=1e-10 iload=0.0001" as {corner tt cload 1e-10 iload 0.0001}
+proc datasheet::parse_where {where} {
+    set words [regexp -all -inline {\S+} $where]
+    if {[llength $words] == 0} {
+        error "datasheet: empty run condition"
+    }
+    set result [dict create corner [lindex $words 0]]
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^([a-z_][a-z0-9_]*)=([^=]+)$} $word -> key value]} {
+            error "datasheet: \"$word\" in \"$where\" is not key=value"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# a SPICE value with its scale suffix, or {name} from params
+proc datasheet::spice_value {text params} {
+    variable number_pattern
+    variable suffixes
+    if {[regexp {^\{([A-Za-z_][A-Za-z0-9_]*)\}$} $text -> name]} {
+        if {![dict exists $params $name]} {
+            error "datasheet: parameter $name is not defined"
+        }
+        return [spice_value [dict get $params $name] {}]
+    }
+    set lower [string tolower $text]
+    foreach {suffix exponent} $suffixes {
+        set mantissa [string range $lower 0 end-[string length $suffix]]
+        if {[string match *$suffix $lower] && [regexp $number_pattern $mantissa]} {
+            if {[string first e $mantissa] < 0} {
+                return [expr {double("${mantissa}e$exponent")}]
+            }
+            return [expr {double($mantissa)*10.0**$exponent}]
+        }
+    }
+    number $text "SPICE value"
+}
+
+# time and value points of the PWL source named source, last .param wins
+proc datasheet::pwl_source {text source} {
+    set params {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
+            foreach {-> name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $assignments] {
+                dict set params $name $value
+            }
+        }
+    }
+    set found [regexp -all -inline -line -nocase "^\\s*$source\\s+\\S+\\s+\\S+\\s+pwl\\s*\\((\[^)\]*)\\)" $text]
+    if {[llength $found] != 2} {
+        error "datasheet: no single PWL source $source in the deck"
+    }
+    set words [regexp -all -inline {\S+} [lindex $found 1]]
+    if {[llength $words] < 4 || [llength $words] % 2} {
+        error "datasheet: PWL of $source is not a list of time and value pairs"
+    }
+    set points {}
+    foreach {time value} $words {
+        lappend points [list [spice_value $time $params] [spice_value $value $params]]
+    }
+    return $points
+}
+
+# measurements
+
+proc datasheet::statistics {values} {
+    set values [numbers $values "sample value"]
+    set count [llength $values]
+    if {$count < 2} {
+        error "datasheet: statistics need at least two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum/$count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean)**2}]
+    }
+    set sorted [lsort -real $values]
+    dict create count $count mean $mean sigma [expr {sqrt($squares/($count - 1))}] \
+            least [lindex $sorted 0] greatest [lindex $sorted end]
+}
+
+# samples whose lowest output is under low or whose highest is over high
+proc datasheet::outside {lowest highest low high} {
+    if {[llength $lowest] != [llength $highest]} {
+        error "datasheet: [llength $lowest] lowest outputs but [llength $highest] highest"
+    }
+    set count 0
+    foreach least [numbers $lowest "sample value"] most [numbers $highest "sample value"] {
+        if {$least < $low || $most > $high} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# lowest edge and bin count that hold the values and the span low..high
+proc datasheet::bins {values width low high} {
+    if {$width <= 0.0} {
+        error "datasheet: bin width must be positive"
+    }
+    set sorted [lsort -real [numbers [concat $values $low $high] "bin value"]]
+    set first [expr {$width*floor([lindex $sorted 0]/$width)}]
+    if {$first > [lindex $sorted 0]} {
+        set first [expr {$first - $width}]
+    }
+    set count [expr {int(floor(([lindex $sorted end] - $first)/$width)) + 1}]
+    list $first $count
+}
+
+# counts in [first + k width, first + (k + 1) width)
+proc datasheet::histogram {values first width count} {
+    if {$width <= 0.0 || $count < 1} {
+        error "datasheet: histogram needs a positive width and at least one bin"
+    }
+    set counts [lrepeat $count 0]
+    foreach value [numbers $values "histogram value"] {
+        set bin [expr {int(floor(($value - $first)/$width))}]
+        if {$bin < 0 || $bin >= $count} {
+            error "datasheet: $value lies outside the histogram"
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+# first time from which the value stays within target +- tolerance
+proc datasheet::settling_time {times values target tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "datasheet: settling needs equal time and value lists of two points or more"
+    }
+    set times [numbers $times "time"]
+    set values [numbers $values "value"]
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {$later <= $earlier} {
+            error "datasheet: time does not increase at $later"
+        }
+    }
+    if {abs([lindex $values end] - $target) > $tolerance} {
+        error "datasheet: the value is outside the band at the last point"
+    }
+    for {set k [expr {[llength $values] - 2}]} {$k >= 0} {incr k -1} {
+        set error [expr {[lindex $values $k] - $target}]
+        if {abs($error) > $tolerance} {
+            set edge [expr {$target + ($error > 0.0 ? $tolerance : -$tolerance)}]
+            set v0 [lindex $values $k]
+            set v1 [lindex $values $k+1]
+            set t0 [lindex $times $k]
+            set t1 [lindex $times $k+1]
+            return [expr {$t0 + ($edge - $v0)/($v1 - $v0)*($t1 - $t0)}]
+        }
+    }
+    lindex $times 0
+}
+
+# output at the lightest load less that at the heaviest, from {load output} pairs
+proc datasheet::load_regulation {pairs} {
+    set loads {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "datasheet: \"$pair\" is not a load and an output"
+        }
+        lassign [numbers $pair "load regulation"] load output
+        if {[dict exists $loads $load]} {
+            error "datasheet: load $load appears twice"
+        }
+        dict set loads $load $output
+    }
+    if {[dict size $loads] < 2} {
+        error "datasheet: load regulation needs two loads or more"
+    }
+    set sorted [lsort -real [dict keys $loads]]
+    expr {[dict get $loads [lindex $sorted 0]] - [dict get $loads [lindex $sorted end]]}
+}
+
+# run folders
+
+proc datasheet::commit {} {
+    set hash [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain] ne ""} {
+        append hash +changes
+    }
+    return $hash
+}
+
+# The core must come from the drawn layout. signoff falls back to the schematic
+# when build/gds holds no layout, and says so only in its last line.
+proc datasheet::check_extracted {out} {
+    set netlists [file join $out netlists]
+    if {![file isfile [file join $netlists wacrail_core.spice]] ||
+            [file exists [file join $netlists wacrail_core.schematic.spice]]} {
+        error "datasheet: $out did not simulate the extracted core"
+    }
+}
+
+# runs of one row of values.csv, in the order of the corners, then by load
+proc datasheet::runs {out bench row} {
+    variable corners
+    check_extracted $out
+    set csv [file join $out spec values.csv]
+    set runs {}
+    foreach pair [csv_rows [read_text $csv] $row $csv] {
+        lassign $pair where value
+        set run [parse_where $where]
+        set rank [lsearch -exact $corners [dict get $run corner]]
+        if {$rank < 0} {
+            error "datasheet: $csv names an unknown corner in \"$where\""
+        }
+        set folder [string map {" " _ = _} $where]
+        dict set run where $where
+        dict set run value $value
+        dict set run rank $rank
+        dict set run dir [file join $out spec $bench $folder]
+        if {![file isdirectory [dict get $run dir]]} {
+            error "datasheet: no run folder for \"$where\" in $out"
+        }
+        lappend runs $run
+    }
+    lsort -command {apply {{a b} {
+        set order [expr {[dict get $a rank] - [dict get $b rank]}]
+        if {$order == 0 && [dict exists $a iload]} {
+            set order [expr {[dict get $a iload] < [dict get $b iload] ? -1 :
+                    [dict get $a iload] > [dict get $b iload]}]
+        }
+        return $order
+    }}} $runs
+}
+
+proc datasheet::same_corners {runs} {
+    variable corners
+    set seen {}
+    foreach run $runs {
+        if {[dict get $run corner] ni $seen} {
+            lappend seen [dict get $run corner]
+        }
+    }
+    if {$seen ne $corners} {
+        error "datasheet: runs at [join $seen {, }], expected [join $corners {, }]"
+    }
+}
+
+# signoff sim's command line, rebuilt from the runs
+proc datasheet::command {bench runs} {
+    set corners {}
+    set conditions {}
+    foreach run $runs {
+        if {[dict get $run corner] ni $corners} {
+            lappend corners [dict get $run corner]
+        }
+        dict for {key value} $run {
+            if {$key in {corner where value rank dir}} {
+                continue
+            }
+            if {![dict exists $conditions $key] || $value ni [dict get $conditions $key]} {
+                dict lappend conditions $key $value
+            }
+        }
+    }
+    set text "signoff sim signoff/wacrail.toml $bench --corner [join $corners ,]"
+    foreach key [lsort [dict keys $conditions]] {
+        append text " --at $key=[join [dict get $conditions $key] ,]"
+    }
+    return $text
+}
+
+# output for gnuplot
+
+proc datasheet::quote {text} {
+    return "\"[string map {\\ \\\\ \" \\\" \n \\n} $text]\""
+}
+
+proc datasheet::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc datasheet::write_rows {path rows} {
+    set text ""
+    foreach row $rows {
+        append text [join $row " "] \n
+    }
+    write_file $path $text
+}
+
+# long command lines break before an option
+proc datasheet::wrap {text width} {
+    set lines {}
+    while {[string length $text] > $width} {
+        set cut [string last " --" [string range $text 0 $width]]
+        if {$cut <= 0} {
+            break
+        }
+        lappend lines [string range $text 0 $cut-1]
+        set text "  [string range $text $cut+1 end]"
+    }
+    lappend lines $text
+    join $lines \n
+}
+
+proc datasheet::write_vars {path target command arrays} {
+    set command [wrap $command 110]
+    set text "# generated by make $target\n"
+    append text "footer = [quote "generated by make $target, commit [commit], core extracted\n$command"]\n"
+    dict for {name values} $arrays {
+        set items {}
+        foreach value $values {
+            lappend items [expr {[string is double -strict $value] ? $value : [quote $value]}]
+        }
+        append text "array $name\[[llength $items]\] = \[[join $items ", "]\]\n"
+    }
+    write_file $path $text
+}
+
+proc datasheet::milliamps {amps} {
+    format "%g mA" [expr {$amps*1e3}]
+}
+
+# plots
+
+proc datasheet::loop_plot {out plots} {
+    set runs [runs [file join $out loop] loop phase_margin]
+    set titles {}
+    set ugf {}
+    set pm {}
+    set phase_at {}
+    set index 0
+    foreach run $runs {
+        set table [loopgain::read_wrdata [file join [dict get $run dir] outer.txt] 2]
+        set freq [dict get $table freq]
+        set loop [loopgain::middlebrook {*}[dict get $table vectors]]
+        set margin [loopgain::phase_margin $freq $loop]
+        set phase [loopgain::unwrapped_phase $loop]
+        set rows {}
+        foreach f $freq value $loop angle $phase {
+            lappend rows [list $f [expr {20.0*log10([loopgain::cabs $value])}] $angle]
+        }
+        write_rows [file join $plots loop_$index.dat] $rows
+
+        # The phase marker is drawn at pm - 180 deg, so a crossing on the leading
+        # side is refused rather than drawn in the wrong place.
+        set crossing [dict get $margin ugf_hz]
+        set nearest [lsearch -real -sorted -bisect $freq $crossing]
+        if {[lindex $phase $nearest] >= 0.0} {
+            error "datasheet: loop phase leads at the crossing for \"[dict get $run where]\""
+        }
+        lappend titles [format "%s, %g pF" [milliamps [dict get $run iload]] [expr {[dict get $run cload]*1e12}]]
+        lappend ugf $crossing
+        lappend pm [dict get $margin pm_deg]
+        lappend phase_at [expr {[dict get $margin pm_deg] - 180.0}]
+        incr index
+    }
+    write_vars [file join $plots loop.vars] datasheet [command loop $runs] \
+            [dict create title $titles ugf $ugf pm $pm phase_at $phase_at]
+}
+
+proc datasheet::loadstep_plot {out plots} {
+    set folder [file join $out loadstep]
+    set runs [runs $folder loadstep undershoot]
+    same_corners $runs
+    set overshoot {}
+    foreach pair [csv_rows [read_text [file join $folder spec values.csv]] overshoot $folder] {
+        dict set overshoot [lindex $pair 0] [lindex $pair 1]
+    }
+    set titles {}
+    set index 0
+    foreach run $runs {
+        set rows [read_columns [file join [dict get $run dir] loadstep.txt] 2]
+        write_rows [file join $plots loadstep_$index.dat] $rows
+        lappend titles [format "%s  -%.1f / +%.1f mV" [dict get $run corner] \
+                [dict get $run value] [dict get $overshoot [dict get $run where]]]
+        incr index
+    }
+    write_vars [file join $plots loadstep.vars] datasheet [command loadstep $runs] \
+            [dict create title $titles]
+}
+
+proc datasheet::startup_plot {out plots} {
+    variable startup_band_pct
+    set runs [runs [file join $out startup] startup startup_settle]
+    same_corners $runs
+
+    # The input is drawn from the source's own PWL, because the bench saves the
+    # output alone. VIN sits 0.5 ohm below it, 5 mV at 10 mA.
+    set ramp [pwl_source [read_text [file join [dict get [lindex $runs 0] dir] run.sp]] vsup]
+    set start [lindex $ramp 0 0]
+    foreach point $ramp {
+        if {[lindex $point 1] != [lindex $ramp 0 1]} {
+            break
+        }
+        set start [lindex $point 0]
+    }
+
+    set titles {}
+    set settle {}
+    set index 0
+    foreach run $runs {
+        set rows [read_columns [file join [dict get $run dir] startup.txt] 2]
+        write_rows [file join $plots startup_$index.dat] $rows
+        set time [lsearch -all -inline -index 0 -subindices $rows *]
+        set vout [lsearch -all -inline -index 1 -subindices $rows *]
+        set settled [expr {[settling_time $time $vout 1.2 [expr {1.2*$startup_band_pct/100.0}]] - $start}]
+        lappend settle $settled
+        lappend titles [format "%s  %.1f us" [dict get $run corner] [expr {$settled*1e6}]]
+        incr index
+    }
+
+    if {[lindex $ramp end 0] < [lindex $time end]} {
+        lappend ramp [list [lindex $time end] [lindex $ramp end 1]]
+    }
+    write_rows [file join $plots startup_input.dat] $ramp
+    write_vars [file join $plots startup.vars] datasheet [command startup $runs] \
+            [dict create title $titles settle $settle band_pct [list $startup_band_pct] \
+            ramp_start [list $start]]
+}
+
+proc datasheet::psr_plot {out plots} {
+    set runs [runs [file join $out psr] psr psr]
+    same_corners $runs
+    set titles {}
+    set index 0
+    foreach run $runs {
+        set rows {}
+        foreach row [read_columns [file join [dict get $run dir] psr.txt] 2] {
+            lappend rows [list [lindex $row 0] [expr {-[lindex $row 1]}]]
+        }
+        write_rows [file join $plots psr_$index.dat] $rows
+        lappend titles [format "%s  %.1f dB" [dict get $run corner] [dict get $run value]]
+        incr index
+    }
+    write_vars [file join $plots psr.vars] datasheet [command psr $runs] [dict create title $titles]
+}
+
+proc datasheet::loadreg_plot {out plots} {
+    variable corners
+    set runs [runs [file join $out loadreg] regulate function]
+    same_corners $runs
+    set titles {}
+    set index 0
+    foreach corner $corners {
+        set rows {}
+        foreach run $runs {
+            if {[dict get $run corner] eq $corner} {
+                lappend rows [list [dict get $run iload] [dict get $run value]]
+            }
+        }
+        write_rows [file join $plots loadreg_$index.dat] $rows
+        lappend titles [format "%s  %.2f mV" $corner [expr {1e3*[load_regulation $rows]}]]
+        incr index
+    }
+    write_vars [file join $plots loadreg.vars] datasheet [command regulate $runs] \
+            [dict create title $titles]
+}
+
+# mismatch
+
+# CORNER:VDD, with the folder of its runs under out/CORNER
+proc datasheet::condition_samples {out condition samples} {
+    if {![regexp {^([a-z_]+):([0-9.]+)$} $condition -> corner vdd]} {
+        error "datasheet: \"$condition\" is not CORNER:VDD"
+    }
+    set folder [file join $out $corner]
+    check_extracted $folder
+    set result [dict create corner $corner vdd $vdd failed 0 vout_min {} vout_max {}]
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set log [file join $folder spec accuracy ${corner}_vdd_${vdd}_sample_$sample run.log]
+        if {[catch {log_figures [read_text $log] {vout_min vout_max} $log} figures]} {
+            dict incr result failed
+            continue
+        }
+        dict lappend result vout_min [dict get $figures vout_min]
+        dict lappend result vout_max [dict get $figures vout_max]
+    }
+    return $result
+}
+
+proc datasheet::mismatch_summary {out samples plots conditions} {
+    variable vout_low
+    variable vout_high
+    set width 1e-3
+    set lines {}
+    set failed 0
+    set all {}
+    set found {}
+    foreach condition $conditions {
+        set result [condition_samples $out $condition $samples]
+        dict set found $condition $result
+        set all [concat $all [dict get $result vout_min] [dict get $result vout_max]]
+    }
+    lassign [bins $all $width [expr {$vout_low - 5e-3}] [expr {$vout_high + 5e-3}]] first count
+
+    lappend lines "generated by make mismatch, commit [commit], core extracted"
+    lappend lines "accuracy testbench, $samples mismatch samples a condition, sample sigma (n - 1)"
+    foreach condition $conditions {
+        set result [dict get $found $condition]
+        incr failed [dict get $result failed]
+        set values [dict create vout_min [dict get $result vout_min] vout_max [dict get $result vout_max]]
+        lappend lines ""
+        lappend lines [format "%s, vdd %s V: %d samples, %d failed runs, %d outside %.2f to %.2f V" \
+                [dict get $result corner] [dict get $result vdd] $samples [dict get $result failed] \
+                [outside [dict get $values vout_min] [dict get $values vout_max] $vout_low $vout_high] \
+                $vout_low $vout_high]
+        set measured [llength [dict get $values vout_min]]
+        if {$measured < 2} {
+            lappend lines "  fewer than two samples gave values"
+            continue
+        }
+        if {$measured < $samples} {
+            lappend lines "  statistics of the $measured samples that gave values"
+        }
+        lappend lines [format "  %-9s %9s %11s %10s %13s %16s %16s" figure "mean (V)" "sigma (mV)" \
+                "least (V)" "greatest (V)" "mean-3sigma (V)" "mean+3sigma (V)"]
+        foreach figure {vout_min vout_max} {
+            set stats [statistics [dict get $values $figure]]
+            set mean [dict get $stats mean]
+            set sigma [dict get $stats sigma]
+            set low -
+            set high -
+            if {$figure eq "vout_min"} {
+                set low [format %.5f [expr {$mean - 3.0*$sigma}]]
+            } else {
+                set high [format %.5f [expr {$mean + 3.0*$sigma}]]
+            }
+            lappend lines [format "  %-9s %9.5f %11.3f %10.5f %13.5f %16s %16s" $figure $mean \
+                    [expr {1e3*$sigma}] [dict get $stats least] [dict get $stats greatest] $low $high]
+            set name [string map {: _} $condition]_$figure
+            set rows {}
+            foreach number [histogram [dict get $values $figure] $first $width $count] {
+                lappend rows [list [expr {$first + ([llength $rows] + 0.5)*$width}] $number]
+            }
+            write_rows [file join $plots $name.dat] $rows
+        }
+    }
+    write_file [file join $out summary.txt] "[join $lines \n]\n"
+
+    set described {}
+    foreach condition $conditions {
+        lassign [split $condition :] corner vdd
+        lappend described "$corner vdd=$vdd"
+    }
+    write_vars [file join $plots mismatch.vars] mismatch \
+            "signoff sim signoff/wacrail.toml accuracy --samples $samples at [join $described {, }]" \
+            [dict create limits [list $vout_low $vout_high]]
+    return $failed
+}
+
+proc datasheet::main {arguments} {
+    set usage "usage: datasheet.tcl plots OUT PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ..."
+    switch -- [lindex $arguments 0] {
+        plots {
+            if {[llength $arguments] != 3} {
+                error $usage
+            }
+            lassign $arguments -> out plots
+            file mkdir $plots
+            foreach plot {loop loadstep startup psr loadreg} {
+                ${plot}_plot $out $plots
+            }
+            return 0
+        }
+        mismatch {
+            if {[llength $arguments] < 5 || ![string is integer -strict [lindex $arguments 2]]} {
+                error $usage
+            }
+            lassign $arguments -> out samples plots
+            file mkdir $plots
+            set failed [mismatch_summary $out $samples $plots [lrange $arguments 4 end]]
+            if {$failed} {
+                puts stderr "datasheet: $failed mismatch runs gave no value"
+                return 1
+            }
+            return 0
+        }
+        default {
+            error $usage
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
+}

@@ -1,0 +1,240 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. scripts datasheet.tcl]
+
+proc close_to {value reference {tolerance 1e-9}} {
+    expr {abs($value - $reference) <= $tolerance*max(abs($reference), 1e-300)}
+}
+
+# first-order response sampled every step from 0 to stop
+proc response {tau stop step sign} {
+    set times {}
+    set values {}
+    for {set k 0} {$k*$step <= $stop} {incr k} {
+        set t [expr {$k*$step}]
+        lappend times $t
+        lappend values [expr {1.0 + $sign*exp(-$t/$tau)}]
+    }
+    list $times $values
+}
+
+# statistics
+
+test statistics-1 {mean, sample sigma, least and greatest of four values} -body {
+    set stats [datasheet::statistics {2.0 4.0 1.0 3.0}]
+    list [dict get $stats count] [dict get $stats mean] \
+            [close_to [dict get $stats sigma] [expr {sqrt(5.0/3.0)}]] \
+            [dict get $stats least] [dict get $stats greatest]
+} -result {4 2.5 1 1.0 4.0}
+
+test statistics-2 {reversed order gives the same least and greatest} -body {
+    set stats [datasheet::statistics {3.0 1.0 4.0 2.0}]
+    list [dict get $stats least] [dict get $stats greatest]
+} -result {1.0 4.0}
+
+foreach {name values pattern} {
+    nan {1.0 nan 2.0} {*"nan" is not a number}
+    text {1.0 abc} {*"abc" is not a number}
+    single {1.0} {*at least two values}
+    empty {} {*at least two values}
+} {
+    test statistics-error-$name "rejects $name input" -body {
+        datasheet::statistics $values
+    } -returnCodes error -match glob -result $pattern
+}
+
+test outside-1 {a sample counts once, and the limits themselves are inside} -body {
+    datasheet::outside {1.18 1.16 1.19 1.17 1.15} {1.20 1.21 1.24 1.23 1.25} 1.17 1.23
+} -result 3
+
+test outside-error {unequal lists are an error} -body {
+    datasheet::outside {1.18 1.19} {1.20} 1.17 1.23
+} -returnCodes error -match glob -result {*2 lowest outputs but 1 highest}
+
+# histogram
+
+test bins-1 {bins span the limits when the values lie inside} -body {
+    datasheet::bins {0.6 0.1 1.4} 0.5 0.0 1.5
+} -result {0.0 4}
+
+test bins-2 {bins grow to hold values past the limits, in both orders} -body {
+    list [datasheet::bins {2.1 -0.2} 0.5 0.0 1.5] [datasheet::bins {-0.2 2.1} 0.5 0.0 1.5]
+} -result {{-0.5 6} {-0.5 6}}
+
+test bins-error {a zero width is an error} -body {
+    datasheet::bins {1.0 2.0} 0.0 0.0 1.0
+} -returnCodes error -result {datasheet: bin width must be positive}
+
+test histogram-1 {counts, with a value on an edge in the upper bin} -body {
+    datasheet::histogram {0.1 0.6 0.6 1.0 1.4} 0.0 0.5 4
+} -result {1 2 2 0}
+
+test histogram-error-outside {a value past the last bin is an error} -body {
+    datasheet::histogram {0.1 2.0} 0.0 0.5 4
+} -returnCodes error -result {datasheet: 2.0 lies outside the histogram}
+
+test histogram-error-garbled {a value that is no number is an error} -body {
+    datasheet::histogram {0.1 -nan} 0.0 0.5 4
+} -returnCodes error -match glob -result {*"-nan" is not a number}
+
+# settling
+
+test settling-1 {a first-order rise settles to 2 % at tau ln 50} -body {
+    lassign [response 1e-6 10e-6 1e-9 -1.0] times values
+    close_to [datasheet::settling_time $times $values 1.0 0.02] [expr {1e-6*log(50.0)}] 1e-4
+} -result 1
+
+test settling-2 {a fall from above settles at the same time} -body {
+    lassign [response 1e-6 10e-6 1e-9 1.0] times values
+    close_to [datasheet::settling_time $times $values 1.0 0.02] [expr {1e-6*log(50.0)}] 1e-4
+} -result 1
+
+test settling-3 {a late excursion moves the settling time to its end} -body {
+    close_to [datasheet::settling_time {0.0 1.0 2.0 3.0 4.0} {0.0 1.0 1.0 1.5 1.0} 1.0 0.1] 3.8
+} -result 1
+
+test settling-4 {a value inside the band throughout settles at the first point} -body {
+    datasheet::settling_time {2.0 3.0} {1.0 1.05} 1.0 0.1
+} -result 2.0
+
+foreach {name times values pattern} {
+    never {0.0 1.0 2.0} {0.0 0.5 0.8} {*outside the band at the last point}
+    backwards {0.0 2.0 1.0} {0.0 1.0 1.0} {*time does not increase at 1.0}
+    unequal {0.0 1.0 2.0} {0.0 1.0} {*equal time and value lists*}
+    nan {0.0 1.0 2.0} {0.0 nan 1.0} {*"nan" is not a number}
+} {
+    test settling-error-$name "rejects $name input" -body {
+        datasheet::settling_time $times $values 1.0 0.1
+    } -returnCodes error -match glob -result $pattern
+}
+
+# load regulation
+
+test regulation-1 {lightest less heaviest, whatever the order of the pairs} -body {
+    set forward [datasheet::load_regulation {{1e-4 1.1973} {1e-3 1.1972} {1e-2 1.1968}}]
+    set backward [datasheet::load_regulation {{1e-2 1.1968} {1e-3 1.1972} {1e-4 1.1973}}]
+    list [close_to $forward 5e-4 1e-6] [close_to $backward 5e-4 1e-6]
+} -result {1 1}
+
+test regulation-2 {an output that rises with load gives a negative figure} -body {
+    close_to [datasheet::load_regulation {{1e-2 1.2} {1e-4 1.199}}] -1e-3 1e-6
+} -result 1
+
+foreach {name pairs pattern} {
+    repeated {{1e-3 1.2} {1e-3 1.19}} {*load 0.001 appears twice}
+    single {{1e-3 1.2}} {*two loads or more}
+    garbled {{1e-3 1.2} {1e-2 x}} {*"x" is not a number}
+    short {{1e-3 1.2} {1e-2}} {*is not a load and an output}
+} {
+    test regulation-error-$name "rejects $name pairs" -body {
+        datasheet::load_regulation $pairs
+    } -returnCodes error -match glob -result $pattern
+}
+
+# reading
+
+test columns-1 {two-column rows, blank lines skipped} -body {
+    datasheet::parse_columns " 1.0e-06  1.2\n\n 2.0e-06 -3.5e+00\n" 2 test
+} -result {{1e-6 1.2} {2e-6 -3.5}}
+
+foreach {name text pattern} {
+    short "1.0 1.2\n2.0\n" {*line 2 has 1 columns, expected 2}
+    text "1.0 1.2\n2.0 abc\n" {*"abc" is not a number}
+    nan "1.0 1.2\n2.0 nan\n" {*"nan" is not a number}
+    one "1.0 1.2\n" {*fewer than two rows}
+} {
+    test columns-error-$name "rejects a $name table" -body {
+        datasheet::parse_columns $text 2 test
+    } -returnCodes error -match glob -result $pattern
+}
+
+test read-error-missing {a missing file is an error} -body {
+    datasheet::read_columns [file join $cases no_such_file.txt] 2
+} -returnCodes error -match glob -result {datasheet: cannot read *no_such_file.txt}
+
+test read-error-empty {an empty file is an error} -body {
+    datasheet::read_columns [file join $cases empty.txt] 2
+} -returnCodes error -match glob -result {datasheet: *empty.txt is empty}
+
+test figures-1 {printed figures by name, measure lines left alone} -body {
+    set text "v_light = 1.1975e+00 from= 5.6e-05 to= 6.0e-05\nvout_min = 1.1971580000e+00\nvout_max = 1.197513e+00\n"
+    datasheet::log_figures $text {vout_min vout_max} run.log
+} -result {vout_min 1.197158 vout_max 1.197513}
+
+foreach {name text pattern} {
+    missing "vout_min = 1.19\n" {*prints no vout_max}
+    twice "vout_min = 1.19\nvout_max = 1.2\nvout_max = 1.21\n" {*prints vout_max more than once}
+    nan "vout_min = 1.19\nvout_max = nan\n" {*"nan" is not a number}
+} {
+    test figures-error-$name "rejects a log where a figure is $name" -body {
+        datasheet::log_figures $text {vout_min vout_max} run.log
+    } -returnCodes error -match glob -result $pattern
+}
+
+set csv "row,where,value,unit,netlist
+function,tt cload=1e-10 iload=0.0001,1.197307,V,schematic
+vout_low,\"tt vdd=1.5, 3sigma of 3 samples\",1.18416,V,schematic
+function,ss_cold cload=1e-10 iload=0.01,1.1964,V,schematic
+"
+
+test csv-1 {rows of one specification row, quoted conditions too} -body {
+    list [datasheet::csv_rows $csv function values.csv] [datasheet::csv_rows $csv vout_low values.csv]
+} -result {{{{tt cload=1e-10 iload=0.0001} 1.197307} {{ss_cold cload=1e-10 iload=0.01} 1.1964}} {{{tt vdd=1.5, 3sigma of 3 samples} 1.18416}}}
+
+foreach {name text pattern} {
+    header "function,tt,1.2,V,schematic\n" {*has no values.csv header}
+    garbled "row,where,value,unit,netlist\nfunction,tt\n" {*unparsed line "function,tt"}
+    value "row,where,value,unit,netlist\nfunction,tt,high,V,schematic\n" {*"high" is not a number}
+    absent "row,where,value,unit,netlist\npsr,tt,37.1,dB,schematic\n" {*holds no function row}
+} {
+    test csv-error-$name "rejects values.csv with $name" -body {
+        datasheet::csv_rows $text function values.csv
+    } -returnCodes error -match glob -result $pattern
+}
+
+test where-1 {corner and conditions of a run} -body {
+    datasheet::parse_where "ss_cold cload=1e-10 iload=0.0001"
+} -result {corner ss_cold cload 1e-10 iload 0.0001}
+
+test where-error {a condition without a value is an error} -body {
+    datasheet::parse_where "tt cload"
+} -returnCodes error -match glob -result {*"cload" in "tt cload" is not key=value}
+
+test spice-value-1 {scale suffixes, meg apart from m} -body {
+    lmap text {20u 1meg 1m 100p 1.5 2K 1e-3} {datasheet::spice_value $text {}}
+} -result {2e-5 1000000.0 0.001 1e-10 1.5 2000.0 0.001}
+
+test spice-value-error {an unknown suffix is an error} -body {
+    datasheet::spice_value 3x {}
+} -returnCodes error -match glob -result {*"3x" is not a number}
+
+set deck "wacrail start-up
+.param vdd=1.8 iload=1m cload=100p
+vsup sup 0 pwl(0 0 20u 0 30u {vdd})
+rsup sup vin 0.5
+.param vdd=1.5
+"
+
+test pwl-1 {PWL points with the last definition of a parameter} -body {
+    set points [datasheet::pwl_source $deck vsup]
+    list [llength $points] [close_to [lindex $points 1 0] 2e-5] [close_to [lindex $points 2 0] 3e-5] \
+            [lindex $points 2 1]
+} -result {3 1 1 1.5}
+
+test pwl-error-parameter {an undefined parameter is an error} -body {
+    datasheet::pwl_source "vsup sup 0 pwl(0 0 1u {vmax})\n" vsup
+} -returnCodes error -match glob -result {*parameter vmax is not defined}
+
+test pwl-error-missing {a deck without the source is an error} -body {
+    datasheet::pwl_source $deck vin
+} -returnCodes error -match glob -result {*no single PWL source vin*}
+
+test extracted-error {a run folder without the extracted core is an error} -body {
+    datasheet::check_extracted [file join $cases no_such_run]
+} -returnCodes error -match glob -result {*did not simulate the extracted core}
+
+cleanupTests
