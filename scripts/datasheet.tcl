@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+source [file join [file dirname [file normalize [info script]]] modelfit.tcl]
 
 namespace eval datasheet {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -564,6 +564,30 @@ proc datasheet::loadreg_plot {out plots} {
             [dict create title $titles]
 }
 
+# Load step of the model against the transistors, from the model bench's own
+# records of both, around the 1 to 5 mA edge.
+proc datasheet::model_plot {out plots} {
+    set runs [runs [file join $out model] model model_agreement]
+    same_corners $runs
+    set titles {}
+    set index 0
+    foreach run $runs {
+        foreach {file name} {tran.txt circuit model.txt model} {
+            set table [modelfit::read_table [file join [dict get $run dir] $file] {time step}]
+            set rows {}
+            foreach t [dict get $table time] v [dict get $table step] {
+                if {$t >= 58e-6 && $t <= 68e-6} {
+                    lappend rows [list $t $v]
+                }
+            }
+            write_rows [file join $plots model_${name}_$index.dat] $rows
+        }
+        lappend titles [format "%s  %.1f %%" [dict get $run corner] [dict get $run value]]
+        incr index
+    }
+    write_vars [file join $plots model.vars] datasheet [command model $runs] [dict create title $titles]
+}
+
 # mismatch
 
 # CORNER:VDD, with the folder of its runs under out/CORNER
@@ -656,8 +680,109 @@ proc datasheet::mismatch_summary {out samples plots conditions} {
     return $failed
 }
 
+# characteristics
+
+# rows of a signoff table.md, each a dict of its columns
+proc datasheet::table_rows {text what} {
+    set lines [split [string trim $text] \n]
+    set columns {Row Limit Worst Unit Where Least Greatest Status}
+    if {[string map {" " ""} [lindex $lines 0]] ne "|[join $columns |]|"} {
+        error "datasheet: $what has no spec table header"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [lrange [split $line |] 1 end-1]
+        if {![string match |*| [string trim $line]] || [llength $fields] != [llength $columns]} {
+            error "datasheet: $what has an unparsed line \"$line\""
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column [string trim $field]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "datasheet: $what holds no rows"
+    }
+    return $rows
+}
+
+# The typical value is the row's value at tt, or the span of its values
+# there when it is taken at several conditions.
+proc datasheet::typical {pairs} {
+    set values {}
+    foreach pair $pairs {
+        lassign $pair where value
+        if {[lindex [split $where " ,"] 0] eq "tt"} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        return ""
+    }
+    set values [lsort -real $values]
+    set low [format %.5g [lindex $values 0]]
+    set high [format %.5g [lindex $values end]]
+    expr {$low eq $high ? $low : "$low to $high"}
+}
+
+# what a row's figures come from: the model bench compares the model with the
+# extracted core, and the model's own output comes from the model alone
+proc datasheet::origin {name} {
+    switch -- $name {
+        model_vout {return "model"}
+        model_agreement - model_startup {return "model, extracted core"}
+        default {return "extracted core"}
+    }
+}
+
+proc datasheet::characteristics {folder commit} {
+    set table [read_text [file join $folder table.md]]
+    set csv [read_text [file join $folder values.csv]]
+    set names {}
+    foreach line [lrange [split [string trim $csv] \n] 1 end] {
+        set name [lindex [split $line ,] 0]
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    set rows [table_rows $table "$folder/table.md"]
+    if {[llength $rows] != [llength $names]} {
+        error "datasheet: $folder holds [llength $rows] table rows but [llength $names] rows of values"
+    }
+    set lines {}
+    foreach row $rows name $names {
+        set typical [typical [csv_rows $csv $name "$folder/values.csv"]]
+        set status [dict get $row Status]
+        if {[string match "not measured*" $status]} {
+            error "datasheet: row $name was not measured"
+        }
+        set limit [string map {"at least " "≥ " "at most " "≤ " ", " " and "} [dict get $row Limit]]
+        if {[string match *stretch* $status]} {
+            append limit " (goal)"
+        }
+        lappend lines [list [dict get $row Row] $limit [dict get $row Least] $typical \
+                [dict get $row Worst] [dict get $row Greatest] [dict get $row Unit] [origin $name] \
+                [expr {[string match met* $status] ? "met" : "missed"}]]
+    }
+    return $lines
+}
+
+proc datasheet::rst_table {rows} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach row [linsert $rows 0 {Characteristic Limit Least Typical Worst Greatest Unit Source Status}] {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text
+}
+
 proc datasheet::main {arguments} {
-    set usage "usage: datasheet.tcl plots OUT PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ..."
+    set usage "usage: datasheet.tcl plots OUT PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ...\
+ | characteristics RST REGULATOR CORE"
     switch -- [lindex $arguments 0] {
         plots {
             if {[llength $arguments] != 3} {
@@ -665,7 +790,7 @@ proc datasheet::main {arguments} {
             }
             lassign $arguments -> out plots
             file mkdir $plots
-            foreach plot {loop loadstep startup psr loadreg} {
+            foreach plot {loop loadstep startup psr loadreg model} {
                 ${plot}_plot $out $plots
             }
             return 0
@@ -681,6 +806,20 @@ proc datasheet::main {arguments} {
                 puts stderr "datasheet: $failed mismatch runs gave no value"
                 return 1
             }
+            return 0
+        }
+        characteristics {
+            if {[llength $arguments] != 4} {
+                error $usage
+            }
+            lassign $arguments -> rst regulator core
+            set commit [commit]
+            set text ".. generated by make datasheet (scripts/datasheet.tcl) from signoff run on commit $commit\n\n"
+            append text "Regulator, ``signoff run signoff/wacrail.toml`` on commit $commit:\n\n"
+            append text [rst_table [characteristics $regulator $commit]] \n
+            append text "Drawn core alone, ``signoff run signoff/wacrail_core.toml`` on commit $commit:\n\n"
+            append text [rst_table [characteristics $core $commit]]
+            write_file $rst $text
             return 0
         }
         default {

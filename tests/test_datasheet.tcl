@@ -237,4 +237,38 @@ test extracted-error {a run folder without the extracted core is an error} -body
     datasheet::check_extracted [file join $cases no_such_run]
 } -returnCodes error -match glob -result {*did not simulate the extracted core}
 
+# characteristics
+
+test characteristics-1 {rows, limits, typical values at tt and sources} -body {
+    set rows [datasheet::characteristics [file join $cases spec_run] 0000000]
+    list [llength $rows] [lrange [lindex $rows 0] 1 4] [lindex $rows 1 1] [lindex $rows 1 3] \
+            [lindex $rows 1 8] [lindex $rows 2 7]
+} -result {3 {{≥ 1.17 and ≤ 1.23} 1.1966 {1.1969 to 1.1972} 1.1966} {≤ 15 (goal)} 27.788 missed model}
+
+test characteristics-2 {the typical value comes from tt alone, whatever the order} -body {
+    list [datasheet::typical {{{ss_cold x=1} 1.0} {{tt x=1} 2.0} {{tt x=2} 3.0}}] \
+        [datasheet::typical {{{tt x=2} 3.0} {{tt x=1} 2.0} {{ss_cold x=1} 1.0}}] \
+        [datasheet::typical {{{tt vdd=1.5, 3sigma of 30 samples} 1.185}}] \
+        [datasheet::typical {{{ff_hot x=1} 1.0}}]
+} -result {{2 to 3} {2 to 3} 1.185 {}}
+
+test characteristics-error-header {a table without its header is an error} -body {
+    datasheet::table_rows "| a | b |\n|---|---|\n| 1 | 2 |\n" table
+} -returnCodes error -match glob -result {*no spec table header}
+
+test characteristics-error-line {a garbled table line is an error} -body {
+    set text [datasheet::read_text [file join $cases spec_run table.md]]
+    datasheet::table_rows "$text| half a row | at most 1 |\n" table
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test characteristics-error-count {rows of values that do not match the table are an error} -body {
+    set folder [makeDirectory short_run]
+    file copy -force [file join $cases spec_run table.md] $folder
+    set values [split [datasheet::read_text [file join $cases spec_run values.csv]] \n]
+    makeFile [join [lrange $values 0 4] \n] values.csv $folder
+    datasheet::characteristics $folder 0000000
+} -returnCodes error -match glob -result {*3 table rows but 2 rows of values} -cleanup {
+    removeDirectory short_run
+}
+
 cleanupTests
