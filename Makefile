@@ -113,8 +113,8 @@ datasheet: layout
 	  tail -n 1 build/datasheet/signoff-$$config.log | grep -Eq 'SIGNOFF (PASS|OPEN)' || \
 	    { tail -n 20 build/datasheet/signoff-$$config.log; echo "datasheet: signoff run of $$config failed"; exit 1; }; \
 	done
-	tclsh scripts/datasheet.tcl characteristics doc/characteristics.rst \
-	  build/signoff/wacrail/spec build/signoff/wacrail_core/spec
+	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst \
+	  build/signoff/wacrail/spec build/signoff/wacrail_core/spec build/datasheet/model
 	@for plot in $(DATASHEET_PLOTS); do \
 	  rm -f build/datasheet/plot/$$plot.png; \
 	  gnuplot -e "dir = 'build/datasheet/plot'" doc/plots/$$plot.gp 2> build/datasheet/plot/$$plot.err; \
@@ -143,6 +143,7 @@ mismatch: layout
 	test $$plotted = 0 -a ! -s build/mismatch/plot/mismatch.err -a -s build/mismatch/plot/mismatch.png || \
 	  { echo "mismatch: gnuplot failed or warned"; exit 1; }; \
 	cp build/mismatch/plot/mismatch.png doc/mismatch.png; \
+	tclsh scripts/datasheet.tcl summary doc/datasheet.rst build/mismatch/summary.txt || exit 1; \
 	exit $$status
 
 clean:

@@ -219,8 +219,10 @@ device and divider as schematics.
      - The loop-gain library writes its own least squares and complex
        arithmetic, which tcllib provides.
      - minor
-     - Not changed yet. The model's parameter extraction will bring tcllib
-       into the project, and the library moves to it then.
+     - The library takes its complex arithmetic from math::complexnumbers and
+       its least squares from the singular value decomposition of
+       math::linearalgebra. The loop-fit figures at tt, 0.1 and 10 mA, did not
+       change in the printed digits. The model's fits use math::optimize.
      - ``make check``.
 
 Review of the plan for the drawn core and the model
@@ -246,17 +248,20 @@ Review of the plan for the drawn core and the model
      - A circuit slip moves the model and the transistors alike, so a row on
        their difference cannot catch a model fault.
      - serious
-     - The model fault will be held by a row on a figure of the model
-       itself. Not built yet: listed in signoff/pending with the model.
-     - signoff/pending.
+     - model_vout holds the model's own output at 1 mA to 1.17 to 1.23 V.
+       The planted divider with three units in its lower leg moves it to
+       1.40 V at every corner while model_agreement stays met.
+     - model_vout, fault divider_three_lower.
    * - D3
      - The bias bench read the schematic bias, so bias_unit and
        softstart_release never saw the drawn core.
      - moderate
      - The bias bench is built on wacrail_core through its ports and reads
        the labelled nets sten, rs and vbp; a buffered copy of vbp drives a
-       unit replica in the bench.
-     - bias_unit, softstart_release on the extracted core.
+       unit replica in the bench. The model bench takes the bias-start
+       threshold and the soft-start time constant from sten and rs of the
+       extracted core alone.
+     - bias_unit, softstart_release and model_startup on the extracted core.
    * - D4
      - Generic res_high_po names do not match the generator's devices, and a
        wire load inside a child is refused by LVS.

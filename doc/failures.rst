@@ -161,3 +161,38 @@ Bias fault no longer caught
    With the core extracted, the bias fault that patched ip/bias.sp alone
    changed nothing that a row simulated. It now patches the layout script as
    well and rebuilds the layout.
+
+Model
+-----
+
+The figures in this section come from the model bench at tt and from fits of
+the pass device's sweeps at the five corners, with the core extracted.
+
+Load-step level read low
+   The first window mean of the load-step measure divided the area under the
+   samples by the window's length, while the samples spanned a little less
+   of it. The level before the step read 1.1942 V against 1.1972 V, and the
+   undershoot of the transistors at tt read 19.9 mV against 22.9 mV. The
+   mean is now taken over the span of the samples, and the same tested code
+   measures the model and the transistors.
+
+No M7 current in the steered copies
+   The copies that steer the pair to one side measured M7's share of the
+   mirror current with the loop open. The output fell to 0 V, M7 carried
+   nothing and the ratio read 0.0012 instead of 0.74. Those copies now hold
+   the output at 1.2 V with a source.
+
+Pass device fit 15 to 48 % off
+   A fit of the pass device with a fixed threshold and channel-length
+   modulation alone missed the simulated current by 15 to 48 % and its
+   transconductance by 20 to 50 % over 0.1 to 10 mA. The sweeps show the
+   threshold falling by 0.05 to 0.19 V for each volt across the device
+   (drain-induced barrier lowering) and a saturation knee sharper than the
+   slope factor allows. SIGMA lowers the threshold with vsd and M sets the
+   knee, and the fit starts at 0.1 mA. The errors are now 7 to 12 % and 12
+   to 14 %.
+
+Start-up peak check tripped by the load step
+   The testbench first took the start-up peak over the whole run, so the
+   overshoot of the return from 5 to 1 mA counted as a start-up peak. The
+   peak is now taken before the step.
