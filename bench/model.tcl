@@ -217,12 +217,16 @@ if {[catch {
 
     # slew currents, and the M7 to mirror current ratio from the pair steered both ways
     dict with op {}
+    dict with divider {}
     set itail [expr {0.5*($itail_up + $itail_down)}]
     set ratio [expr {($i7_down - $i7_up)/$itail_down}]
     if {$ratio <= 0.0} {
         error "M7 does not follow the mirror: ratio $ratio"
     }
     set imirror [expr {$i7_op/$ratio}]
+
+    # systematic offset of the pair, referred to its input, from the closed loop at 1 mA
+    set vos [expr {$div_beta*$vout_op - $vref}]
 } message]} {
     fail $message
 }
@@ -285,13 +289,13 @@ set circuit [measure $time $step $start]
 
 set parameters [dict create \
     CLOAD $cload VIN_START $vin_start TAU_SS $tau_ss \
-    GM1 $gm1 ITAIL $itail R1 $r1 C1 $c1 V1Q $v1_op GMFB $gmfb CX $cx IMIRROR $imirror \
+    VOS $vos GM1 $gm1 ITAIL $itail R1 $r1 C1 $c1 V1Q $v1_op GMFB $gmfb CX $cx IMIRROR $imirror \
     CM1 $cm1 RM1 $rm1 CM2 $cm2 \
     GM2 $gm2 R2 $r2 C2 $c2 I2 $i6_max I5MAX $i5_max VSG2 $vsg2_op GM7 $gm7 I7Q $i7_op \
     IS [dict get $pass is] VT [dict get $pass vt] N [dict get $pass n] \
     LAMBDA [dict get $pass lambda] THETA [dict get $pass theta] \
     SIGMA [dict get $pass sigma] M [dict get $pass m] TEMP $temp \
-    COUT $cout BETA [dict get $divider div_beta] GDIV [dict get $divider div_g]]
+    COUT $cout BETA $div_beta GDIV $div_g]
 set overrides {}
 dict for {name value} $parameters {
     lappend overrides [format ".%s(%.8g)" $name $value]

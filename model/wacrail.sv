@@ -12,6 +12,7 @@ module wacrail #(
     parameter real TAU_SS = 3.312e-6,
 
     // first stage: pair, mirror diode at x, output node v1
+    parameter real VOS = -1.402e-3,
     parameter real GM1 = 38.84e-6,
     parameter real ITAIL = 4.846e-6,
     parameter real R1 = 1.140e6,
@@ -105,7 +106,7 @@ module wacrail #(
             vo = vo + DT * (ipass - iload - GDIV * vo) / (CLOAD + COUT + CM2);
         end else begin
             // pair, slew-limited by its tail
-            vd = rs - BETA * vo;
+            vd = rs + VOS - BETA * vo;
             id = 0.5 * ITAIL * $tanh(GM1 * vd / ITAIL);
 
             // mirror diode and feedforward device, neither below zero
@@ -120,7 +121,7 @@ module wacrail #(
             i2 = I2 - i5 - (v2 - (vin - VSG2)) / R2;
 
             // The Cm1 branch is taken at the end of the step, because Rm1 with the small
-            // C1 is far faster than the step and would ring in a forward step.
+            // C1 gives a time constant near 1 ns, where a forward step turns unstable.
             im1 = (v1 - vcm1 - v2 + DT * (i1 / C1 - i2 / C2))
                   / (RM1 + DT * (1.0 / C1 + 1.0 / CM1 + 1.0 / C2));
 

@@ -779,7 +779,7 @@ proc datasheet::model_tables {out} {
     same_corners $runs
     set parameters {
         vin_start V "bias-start input" tau_ss s "soft-start time constant"
-        gm1 S "pair transconductance" itail A "tail current" r1 Ohm "v1 resistance"
+        vos V "pair offset at its input" gm1 S "pair transconductance" itail A "tail current" r1 Ohm "v1 resistance"
         c1 F "v1 capacitance" v1q V "v1 at rest" gmfb S "mirror diode transconductance"
         cx F "x capacitance" imirror A "mirror current at rest" cm1 F "Cm1" rm1 Ohm "Rm1"
         cm2 F "Cm2" gm2 S "M5 transconductance" r2 Ohm "v2 resistance" c2 F "v2 capacitance"
