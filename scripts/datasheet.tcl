@@ -710,23 +710,51 @@ proc datasheet::table_rows {text what} {
     return $rows
 }
 
-# The typical value is the row's value at tt, or the span of its values
-# there when it is taken at several conditions.
-proc datasheet::typical {pairs} {
-    set values {}
+# Values of a row on its limit's side. A statistic row holds two values a
+# condition, mean - 3 sigma and mean + 3 sigma, and a row with a lower limit
+# alone keeps the lower one, a row with an upper limit alone the upper one.
+proc datasheet::sided {pairs side} {
+    set kept [dict create]
     foreach pair $pairs {
         lassign $pair where value
-        if {[lindex [split $where " ,"] 0] eq "tt"} {
-            lappend values $value
+        if {![dict exists $kept $where]} {
+            dict set kept $where $value
+        } elseif {$side eq "low"} {
+            dict set kept $where [expr {min([dict get $kept $where], $value)}]
+        } elseif {$side eq "high"} {
+            dict set kept $where [expr {max([dict get $kept $where], $value)}]
+        } else {
+            error "datasheet: two values at \"$where\" for a row limited on both sides"
         }
     }
-    if {[llength $values] == 0} {
-        return ""
+    set result {}
+    dict for {where value} $kept {
+        lappend result [list $where $value]
     }
-    set values [lsort -real $values]
-    set low [format %.5g [lindex $values 0]]
-    set high [format %.5g [lindex $values end]]
-    expr {$low eq $high ? $low : "$low to $high"}
+    return $result
+}
+
+# least and greatest of the values, and the typical one: the value at tt, or
+# the span of the values there when the row is taken at several conditions
+proc datasheet::spread {pairs} {
+    set all {}
+    set typical {}
+    foreach pair $pairs {
+        lassign $pair where value
+        lappend all $value
+        if {[lindex [split $where " ,"] 0] eq "tt"} {
+            lappend typical $value
+        }
+    }
+    set all [lsort -real $all]
+    set result [list [format %.5g [lindex $all 0]] [format %.5g [lindex $all end]]]
+    if {[llength $typical] == 0} {
+        return [linsert $result 1 ""]
+    }
+    set typical [lsort -real $typical]
+    set low [format %.5g [lindex $typical 0]]
+    set high [format %.5g [lindex $typical end]]
+    linsert $result 1 [expr {$low eq $high ? $low : "$low to $high"}]
 }
 
 # what a row's figures come from: the model bench compares the model with the
@@ -755,7 +783,13 @@ proc datasheet::characteristics {folder commit} {
     }
     set lines {}
     foreach row $rows name $names {
-        set typical [typical [csv_rows $csv $name "$folder/values.csv"]]
+        set side ""
+        if {![string match "*at most*" [dict get $row Limit]]} {
+            set side low
+        } elseif {![string match "*at least*" [dict get $row Limit]]} {
+            set side high
+        }
+        lassign [spread [sided [csv_rows $csv $name "$folder/values.csv"] $side]] least typical greatest
         set status [dict get $row Status]
         if {[string match "not measured*" $status]} {
             error "datasheet: row $name was not measured"
@@ -764,8 +798,8 @@ proc datasheet::characteristics {folder commit} {
         if {[string match *stretch* $status]} {
             append limit " (goal)"
         }
-        lappend lines [list [dict get $row Row] $limit [dict get $row Least] $typical \
-                [dict get $row Worst] [dict get $row Greatest] [dict get $row Unit] [origin $name] \
+        lappend lines [list [dict get $row Row] $limit $least $typical \
+                [dict get $row Worst] $greatest [dict get $row Unit] [origin $name] \
                 [expr {[string match met* $status] ? "met" : "missed"}]]
     }
     return $lines

@@ -246,11 +246,20 @@ test characteristics-1 {rows, limits, typical values at tt and sources} -body {
 } -result {3 {{≥ 1.17 and ≤ 1.23} 1.1966 {1.1969 to 1.1972} 1.1966} {≤ 15 (goal)} 27.788 missed model}
 
 test characteristics-2 {the typical value comes from tt alone, whatever the order} -body {
-    list [datasheet::typical {{{ss_cold x=1} 1.0} {{tt x=1} 2.0} {{tt x=2} 3.0}}] \
-        [datasheet::typical {{{tt x=2} 3.0} {{tt x=1} 2.0} {{ss_cold x=1} 1.0}}] \
-        [datasheet::typical {{{tt vdd=1.5, 3sigma of 30 samples} 1.185}}] \
-        [datasheet::typical {{{ff_hot x=1} 1.0}}]
-} -result {{2 to 3} {2 to 3} 1.185 {}}
+    list [datasheet::spread {{{ss_cold x=1} 1.0} {{tt x=1} 2.0} {{tt x=2} 3.0}}] \
+        [datasheet::spread {{{tt x=2} 3.0} {{tt x=1} 2.0} {{ss_cold x=1} 1.0}}] \
+        [datasheet::spread {{{ff_hot x=1} 1.0}}]
+} -result {{1 {2 to 3} 3} {1 {2 to 3} 3} {1 {} 1}}
+
+test characteristics-3 {a statistic row keeps the value on its limit's side, in either order} -body {
+    set pairs {{{tt vdd=1.5, 3sigma} 1.185} {{tt vdd=1.5, 3sigma} 1.207}
+        {{ss_cold vdd=1.5, 3sigma} 1.209} {{ss_cold vdd=1.5, 3sigma} 1.183}}
+    list [datasheet::spread [datasheet::sided $pairs low]] [datasheet::spread [datasheet::sided $pairs high]]
+} -result {{1.183 1.185 1.185} {1.207 1.207 1.209}}
+
+test characteristics-error-sides {two values a condition on a two-sided row are an error} -body {
+    datasheet::sided {{{tt x=1} 1.0} {{tt x=1} 2.0}} ""
+} -returnCodes error -match glob -result {*limited on both sides}
 
 test characteristics-error-header {a table without its header is an error} -body {
     datasheet::table_rows "| a | b |\n|---|---|\n| 1 | 2 |\n" table
