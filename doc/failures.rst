@@ -189,8 +189,8 @@ Pass device fit 15 to 48 % off
    threshold falling by 0.05 to 0.19 V for each volt across the device
    (drain-induced barrier lowering) and a saturation knee sharper than the
    slope factor allows. SIGMA lowers the threshold with vsd and M sets the
-   knee, and the fit starts at 0.1 mA. The errors are now 7 to 12 % and 12
-   to 14 %.
+   knee, and the fit starts at 0.1 mA. The errors are now 6.9 to 12.4 % and
+   11.9 to 14.4 %.
 
 Start-up peak check tripped by the load step
    The testbench first took the start-up peak over the whole run, so the
