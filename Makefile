@@ -85,36 +85,26 @@ crossings:
 	grep -h '^row' build/crossings/*.log | grep -v '^row function_tt' | sort; \
 	exit $$status
 
-# the datasheet's plots and its table of characteristics, one run folder a bench,
-# three simulations at a time
+# The datasheet's plots and tables come from the whole sign-off run of the
+# checked-out commit, and the load line from its own runs of the regulate bench.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET_PLOTS := loop loadstep startup psr loadreg model
 
 datasheet: layout
 	@rm -rf build/datasheet; mkdir -p build/datasheet; \
-	run() { \
-	  name=$$1; shift; \
-	  echo "signoff sim signoff/wacrail.toml $$* --out build/datasheet/$$name -j 3"; \
-	  signoff sim signoff/wacrail.toml "$$@" --out build/datasheet/$$name -j 3 \
-	    > build/datasheet/$$name.log 2>&1 || \
-	    { tail -n 20 build/datasheet/$$name.log; echo "datasheet: the $$name runs failed"; exit 1; }; \
-	}; \
-	run loop loop --corner tt --at iload=1e-4,1e-2 --at cload=1e-10; \
-	run loadstep loadstep --corner $(DATASHEET_CORNERS) --at cload=1e-10; \
-	run startup startup --corner $(DATASHEET_CORNERS) --at vdd=1.8 --at iload=1e-2 --at cload=1e-10; \
-	run psr psr --corner $(DATASHEET_CORNERS) --at iload=5e-3 --at cload=1e-10; \
-	run loadreg regulate --corner $(DATASHEET_CORNERS) \
-	  --at iload=1e-4,2e-4,5e-4,1e-3,2e-3,5e-3,1e-2 --at cload=1e-10; \
-	run model model --corner $(DATASHEET_CORNERS) --at cload=1e-10
-	tclsh scripts/datasheet.tcl plots build/datasheet build/datasheet/plot
-	@for config in wacrail wacrail_core; do \
+	for config in wacrail wacrail_core; do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml > build/datasheet/signoff-$$config.log 2>&1; \
 	  tail -n 1 build/datasheet/signoff-$$config.log | grep -Eq 'SIGNOFF (PASS|OPEN)' || \
 	    { tail -n 20 build/datasheet/signoff-$$config.log; echo "datasheet: signoff run of $$config failed"; exit 1; }; \
-	done
-	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst \
-	  build/signoff/wacrail/spec build/signoff/wacrail_core/spec build/datasheet/model
+	done; \
+	sim="signoff sim signoff/wacrail.toml regulate --corner $(DATASHEET_CORNERS) \
+	  --at iload=1e-4,2e-4,5e-4,1e-3,2e-3,5e-3,1e-2 --at cload=1e-10 --out build/datasheet/loadreg -j 3"; \
+	echo "$$sim"; \
+	$$sim > build/datasheet/loadreg.log 2>&1 || \
+	  { tail -n 20 build/datasheet/loadreg.log; echo "datasheet: the regulate runs failed"; exit 1; }
+	tclsh scripts/datasheet.tcl plots build/signoff/wacrail build/datasheet/loadreg build/datasheet/plot
+	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst build/signoff/wacrail build/signoff/wacrail_core
 	@for plot in $(DATASHEET_PLOTS); do \
 	  rm -f build/datasheet/plot/$$plot.png; \
 	  gnuplot -e "dir = 'build/datasheet/plot'" doc/plots/$$plot.gp 2> build/datasheet/plot/$$plot.err; \

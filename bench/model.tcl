@@ -177,22 +177,11 @@ foreach name {stage pass tran} {
 
 # block figures
 
-proc printed {text names} {
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "no value for $name in the log"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 set pi [expr {acos(-1.0)}]
 if {[catch {
-    set op [printed $log(stage) \
-        {v1_op vsg2_op i7_op vout_op itail_up itail_down i7_up i7_down i6_max i5_max}]
-    set divider [printed $log(pass) {div_g div_beta}]
+    set op [modelfit::log_figures $log(stage) \
+        {v1_op vsg2_op i7_op vout_op itail_up itail_down i7_up i7_down i6_max i5_max} stages.log]
+    set divider [modelfit::log_figures $log(pass) {div_g div_beta} pass.log]
 
     set stages [loopgain::read_wrdata stages.txt 14]
     set freq [dict get $stages freq]

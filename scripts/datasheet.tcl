@@ -68,22 +68,6 @@ proc datasheet::read_columns {path width} {
     parse_columns [read_text $path] $width $path
 }
 
-# "name = number" lines of an ngspice log, each name exactly once
-proc datasheet::log_figures {text names what} {
-    set result {}
-    foreach name $names {
-        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
-        if {[llength $found] == 0} {
-            error "datasheet: $what prints no $name"
-        }
-        if {[llength $found] > 2} {
-            error "datasheet: $what prints $name more than once"
-        }
-        dict set result $name [number [lindex $found 1] "$what $name"]
-    }
-    return $result
-}
-
 # values.csv rows of one specification row, as {where value} pairs
 proc datasheet::csv_rows {text row what} {
     set result {}
@@ -236,35 +220,6 @@ proc datasheet::histogram {values first width count} {
     return $counts
 }
 
-# first time from which the value stays within target +- tolerance
-proc datasheet::settling_time {times values target tolerance} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "datasheet: settling needs equal time and value lists of two points or more"
-    }
-    set times [numbers $times "time"]
-    set values [numbers $values "value"]
-    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
-        if {$later <= $earlier} {
-            error "datasheet: time does not increase at $later"
-        }
-    }
-    if {abs([lindex $values end] - $target) > $tolerance} {
-        error "datasheet: the value is outside the band at the last point"
-    }
-    for {set k [expr {[llength $values] - 2}]} {$k >= 0} {incr k -1} {
-        set error [expr {[lindex $values $k] - $target}]
-        if {abs($error) > $tolerance} {
-            set edge [expr {$target + ($error > 0.0 ? $tolerance : -$tolerance)}]
-            set v0 [lindex $values $k]
-            set v1 [lindex $values $k+1]
-            set t0 [lindex $times $k]
-            set t1 [lindex $times $k+1]
-            return [expr {$t0 + ($edge - $v0)/($v1 - $v0)*($t1 - $t0)}]
-        }
-    }
-    lindex $times 0
-}
-
 # output at the lightest load less that at the heaviest, from {load output} pairs
 proc datasheet::load_regulation {pairs} {
     set loads {}
@@ -308,8 +263,9 @@ proc datasheet::check_extracted {out} {
     }
 }
 
-# runs of one row of values.csv, in the order of the corners, then by load
-proc datasheet::runs {out bench row} {
+# Runs of one row of values.csv, in the order of the corners, then by load.
+# keep maps a condition to the values that are plotted, all others are left out.
+proc datasheet::runs {out bench row {keep {}}} {
     variable corners
     check_extracted $out
     set csv [file join $out spec values.csv]
@@ -317,6 +273,9 @@ proc datasheet::runs {out bench row} {
     foreach pair [csv_rows [read_text $csv] $row $csv] {
         lassign $pair where value
         set run [parse_where $where]
+        if {![kept $run $keep]} {
+            continue
+        }
         set rank [lsearch -exact $corners [dict get $run corner]]
         if {$rank < 0} {
             error "datasheet: $csv names an unknown corner in \"$where\""
@@ -341,6 +300,26 @@ proc datasheet::runs {out bench row} {
     }}} $runs
 }
 
+proc datasheet::kept {run keep} {
+    dict for {key allowed} $keep {
+        if {![dict exists $run $key]} {
+            return 0
+        }
+        set value [dict get $run $key]
+        set found 0
+        foreach choice $allowed {
+            if {$value eq $choice || ([string is double -strict $value]
+                    && [string is double -strict $choice] && $value == $choice)} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc datasheet::same_corners {runs} {
     variable corners
     set seen {}
@@ -354,8 +333,8 @@ proc datasheet::same_corners {runs} {
     }
 }
 
-# signoff sim's command line, rebuilt from the runs
-proc datasheet::command {bench runs} {
+# the runs' source and conditions, in the form of signoff sim's command line
+proc datasheet::command {source bench runs} {
     set corners {}
     set conditions {}
     foreach run $runs {
@@ -371,7 +350,7 @@ proc datasheet::command {bench runs} {
             }
         }
     }
-    set text "signoff sim signoff/wacrail.toml $bench --corner [join $corners ,]"
+    set text "$source $bench --corner [join $corners ,]"
     foreach key [lsort [dict keys $conditions]] {
         append text " --at $key=[join [dict get $conditions $key] ,]"
     }
@@ -433,8 +412,8 @@ proc datasheet::milliamps {amps} {
 
 # plots
 
-proc datasheet::loop_plot {out plots} {
-    set runs [runs [file join $out loop] loop phase_margin]
+proc datasheet::loop_plot {out source plots} {
+    set runs [runs $out loop phase_margin {corner tt cload 1e-10 iload {1e-4 1e-2}}]
     set titles {}
     set ugf {}
     set pm {}
@@ -465,12 +444,11 @@ proc datasheet::loop_plot {out plots} {
         lappend phase_at [expr {[dict get $margin pm_deg] - 180.0}]
         incr index
     }
-    write_vars [file join $plots loop.vars] datasheet [command loop $runs] \
+    write_vars [file join $plots loop.vars] datasheet [command $source loop $runs] \
             [dict create title $titles ugf $ugf pm $pm phase_at $phase_at]
 }
 
-proc datasheet::loadstep_plot {out plots} {
-    set folder [file join $out loadstep]
+proc datasheet::loadstep_plot {folder source plots} {
     set runs [runs $folder loadstep undershoot]
     same_corners $runs
     set overshoot {}
@@ -486,13 +464,13 @@ proc datasheet::loadstep_plot {out plots} {
                 [dict get $run value] [dict get $overshoot [dict get $run where]]]
         incr index
     }
-    write_vars [file join $plots loadstep.vars] datasheet [command loadstep $runs] \
+    write_vars [file join $plots loadstep.vars] datasheet [command $source loadstep $runs] \
             [dict create title $titles]
 }
 
-proc datasheet::startup_plot {out plots} {
+proc datasheet::startup_plot {out source plots} {
     variable startup_band_pct
-    set runs [runs [file join $out startup] startup startup_settle]
+    set runs [runs $out startup startup_settle {vdd 1.8 iload 1e-2 cload 1e-10}]
     same_corners $runs
 
     # The input is drawn from the source's own PWL, because the bench saves the
@@ -514,7 +492,7 @@ proc datasheet::startup_plot {out plots} {
         write_rows [file join $plots startup_$index.dat] $rows
         set time [lsearch -all -inline -index 0 -subindices $rows *]
         set vout [lsearch -all -inline -index 1 -subindices $rows *]
-        set settled [expr {[settling_time $time $vout 1.2 [expr {1.2*$startup_band_pct/100.0}]] - $start}]
+        set settled [expr {[modelfit::settle_time $time $vout 1.2 [expr {$startup_band_pct/100.0}]] - $start}]
         lappend settle $settled
         lappend titles [format "%s  %.1f us" [dict get $run corner] [expr {$settled*1e6}]]
         incr index
@@ -524,13 +502,13 @@ proc datasheet::startup_plot {out plots} {
         lappend ramp [list [lindex $time end] [lindex $ramp end 1]]
     }
     write_rows [file join $plots startup_input.dat] $ramp
-    write_vars [file join $plots startup.vars] datasheet [command startup $runs] \
+    write_vars [file join $plots startup.vars] datasheet [command $source startup $runs] \
             [dict create title $titles settle $settle band_pct [list $startup_band_pct] \
             ramp_start [list $start]]
 }
 
-proc datasheet::psr_plot {out plots} {
-    set runs [runs [file join $out psr] psr psr]
+proc datasheet::psr_plot {out source plots} {
+    set runs [runs $out psr psr]
     same_corners $runs
     set titles {}
     set index 0
@@ -543,12 +521,12 @@ proc datasheet::psr_plot {out plots} {
         lappend titles [format "%s  %.1f dB" [dict get $run corner] [dict get $run value]]
         incr index
     }
-    write_vars [file join $plots psr.vars] datasheet [command psr $runs] [dict create title $titles]
+    write_vars [file join $plots psr.vars] datasheet [command $source psr $runs] [dict create title $titles]
 }
 
-proc datasheet::loadreg_plot {out plots} {
+proc datasheet::loadreg_plot {out source plots} {
     variable corners
-    set runs [runs [file join $out loadreg] regulate function]
+    set runs [runs $out regulate function]
     same_corners $runs
     set titles {}
     set index 0
@@ -563,14 +541,14 @@ proc datasheet::loadreg_plot {out plots} {
         lappend titles [format "%s  %.2f mV" $corner [expr {1e3*[load_regulation $rows]}]]
         incr index
     }
-    write_vars [file join $plots loadreg.vars] datasheet [command regulate $runs] \
+    write_vars [file join $plots loadreg.vars] datasheet [command $source regulate $runs] \
             [dict create title $titles]
 }
 
 # Load step of the model against the transistors, from the model bench's own
 # records of both, around the 1 to 5 mA edge.
-proc datasheet::model_plot {out plots} {
-    set runs [runs [file join $out model] model model_agreement]
+proc datasheet::model_plot {out source plots} {
+    set runs [runs $out model model_agreement]
     same_corners $runs
     set titles {}
     set index 0
@@ -588,7 +566,7 @@ proc datasheet::model_plot {out plots} {
         lappend titles [format "%s  %.1f %%" [dict get $run corner] [dict get $run value]]
         incr index
     }
-    write_vars [file join $plots model.vars] datasheet [command model $runs] [dict create title $titles]
+    write_vars [file join $plots model.vars] datasheet [command $source model $runs] [dict create title $titles]
 }
 
 # mismatch
@@ -767,7 +745,8 @@ proc datasheet::origin {name} {
     }
 }
 
-proc datasheet::characteristics {folder commit} {
+proc datasheet::characteristics {out} {
+    set folder [file join $out spec]
     set table [read_text [file join $folder table.md]]
     set csv [read_text [file join $folder values.csv]]
     set names {}
@@ -838,7 +817,7 @@ proc datasheet::model_tables {out} {
     set figures {}
     foreach run $runs {
         set log [file join [dict get $run dir] command.log]
-        lappend figures [log_figures [read_text $log] $names $log]
+        lappend figures [modelfit::log_figures [read_text $log] $names $log]
     }
     set table [list [concat Parameter Meaning Unit $corners]]
     foreach {name unit about} $parameters {
@@ -889,18 +868,20 @@ proc datasheet::replace_section {text name content {target datasheet} {markdown 
 }
 
 proc datasheet::main {arguments} {
-    set usage "usage: datasheet.tcl plots OUT PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ...\
- | characteristics DATASHEET REGULATOR CORE MODEL | summary DATASHEET SUMMARY"
+    set usage "usage: datasheet.tcl plots REGULATOR LOADS PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ...\
+ | characteristics DATASHEET REGULATOR CORE | summary DATASHEET SUMMARY"
+    set run "signoff run signoff/wacrail.toml, bench"
     switch -- [lindex $arguments 0] {
         plots {
-            if {[llength $arguments] != 3} {
+            if {[llength $arguments] != 4} {
                 error $usage
             }
-            lassign $arguments -> out plots
+            lassign $arguments -> regulator loads plots
             file mkdir $plots
-            foreach plot {loop loadstep startup psr loadreg model} {
-                ${plot}_plot $out $plots
+            foreach plot {loop loadstep startup psr model} {
+                ${plot}_plot $regulator $run $plots
             }
+            loadreg_plot $loads "signoff sim signoff/wacrail.toml" $plots
             return 0
         }
         mismatch {
@@ -917,30 +898,29 @@ proc datasheet::main {arguments} {
             return 0
         }
         characteristics {
-            if {[llength $arguments] != 5} {
+            if {[llength $arguments] != 4} {
                 error $usage
             }
-            lassign $arguments -> document regulator core model
+            lassign $arguments -> document regulator core
             set commit [commit]
             set content "Regulator, `signoff run signoff/wacrail.toml` on commit $commit:\n\n"
-            append content [string trim [read_text [file join $regulator table.md]]] \n\n
+            append content [string trim [read_text [file join $regulator spec table.md]]] \n\n
             append content "Drawn core alone, `signoff run signoff/wacrail_core.toml` on commit $commit:\n\n"
-            append content [string trim [read_text [file join $core table.md]]] \n
+            append content [string trim [read_text [file join $core spec table.md]]] \n
             write_file README.md [replace_section [read_text README.md] results $content datasheet 1]
 
             set header {Characteristic Limit Least Typical Worst Greatest Unit Source Status}
             set content "Regulator, ``signoff run signoff/wacrail.toml`` on commit $commit:\n\n"
-            append content [rst_list_table [linsert [characteristics $regulator $commit] 0 $header]] \n
+            append content [rst_list_table [linsert [characteristics $regulator] 0 $header]] \n
             append content "Drawn core alone, ``signoff run signoff/wacrail_core.toml`` on commit $commit:\n\n"
-            append content [rst_list_table [linsert [characteristics $core $commit] 0 $header]]
+            append content [rst_list_table [linsert [characteristics $core] 0 $header]]
             set text [replace_section [read_text $document] characteristics $content]
 
-            lassign [model_tables $model] parameters comparisons
-            set command [command model [runs $model model model_agreement]]
-            set content "``$command`` on commit $commit:\n\n"
+            lassign [model_tables $regulator] parameters comparisons
+            set content "Bench model of ``signoff run signoff/wacrail.toml`` on commit $commit, 100 pF:\n\n"
             append content [rst_list_table $comparisons]
             set text [replace_section $text model-agreement $content]
-            set content "``$command`` on commit $commit:\n\n"
+            set content "Bench model of ``signoff run signoff/wacrail.toml`` on commit $commit, 100 pF:\n\n"
             append content [rst_list_table $parameters]
             set text [replace_section $text model-parameters $content]
             write_file $document $text

@@ -218,6 +218,23 @@ proc modelfit::load_step {times values rise fall stop} {
         overshoot_mv [expr {1e3*($high - $heavy)}]
 }
 
+# "name = number" lines of an ngspice log or a command's output, each name once
+proc modelfit::log_figures {text names what} {
+    set result {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
+        if {[llength $found] == 0} {
+            error "modelfit: $what prints no $name"
+        }
+        if {[llength $found] > 2} {
+            error "modelfit: $what prints $name more than once"
+        }
+        check_numbers [list [lindex $found 1]] "$what $name"
+        dict set result $name [expr {double([lindex $found 1])}]
+    }
+    return $result
+}
+
 proc modelfit::error_pct {value reference} {
     check_numbers [list $value $reference] "error_pct"
     if {$reference == 0.0} {

@@ -10,18 +10,6 @@ proc close_to {value reference {tolerance 1e-9}} {
     expr {abs($value - $reference) <= $tolerance*max(abs($reference), 1e-300)}
 }
 
-# first-order response sampled every step from 0 to stop
-proc response {tau stop step sign} {
-    set times {}
-    set values {}
-    for {set k 0} {$k*$step <= $stop} {incr k} {
-        set t [expr {$k*$step}]
-        lappend times $t
-        lappend values [expr {1.0 + $sign*exp(-$t/$tau)}]
-    }
-    list $times $values
-}
-
 # statistics
 
 test statistics-1 {mean, sample sigma, least and greatest of four values} -body {
@@ -81,37 +69,6 @@ test histogram-error-garbled {a value that is no number is an error} -body {
     datasheet::histogram {0.1 -nan} 0.0 0.5 4
 } -returnCodes error -match glob -result {*"-nan" is not a number}
 
-# settling
-
-test settling-1 {a first-order rise settles to 2 % at tau ln 50} -body {
-    lassign [response 1e-6 10e-6 1e-9 -1.0] times values
-    close_to [datasheet::settling_time $times $values 1.0 0.02] [expr {1e-6*log(50.0)}] 1e-4
-} -result 1
-
-test settling-2 {a fall from above settles at the same time} -body {
-    lassign [response 1e-6 10e-6 1e-9 1.0] times values
-    close_to [datasheet::settling_time $times $values 1.0 0.02] [expr {1e-6*log(50.0)}] 1e-4
-} -result 1
-
-test settling-3 {a late excursion moves the settling time to its end} -body {
-    close_to [datasheet::settling_time {0.0 1.0 2.0 3.0 4.0} {0.0 1.0 1.0 1.5 1.0} 1.0 0.1] 3.8
-} -result 1
-
-test settling-4 {a value inside the band throughout settles at the first point} -body {
-    datasheet::settling_time {2.0 3.0} {1.0 1.05} 1.0 0.1
-} -result 2.0
-
-foreach {name times values pattern} {
-    never {0.0 1.0 2.0} {0.0 0.5 0.8} {*outside the band at the last point}
-    backwards {0.0 2.0 1.0} {0.0 1.0 1.0} {*time does not increase at 1.0}
-    unequal {0.0 1.0 2.0} {0.0 1.0} {*equal time and value lists*}
-    nan {0.0 1.0 2.0} {0.0 nan 1.0} {*"nan" is not a number}
-} {
-    test settling-error-$name "rejects $name input" -body {
-        datasheet::settling_time $times $values 1.0 0.1
-    } -returnCodes error -match glob -result $pattern
-}
-
 # load regulation
 
 test regulation-1 {lightest less heaviest, whatever the order of the pairs} -body {
@@ -159,21 +116,6 @@ test read-error-missing {a missing file is an error} -body {
 test read-error-empty {an empty file is an error} -body {
     datasheet::read_columns [file join $cases empty.txt] 2
 } -returnCodes error -match glob -result {datasheet: *empty.txt is empty}
-
-test figures-1 {printed figures by name, measure lines left alone} -body {
-    set text "v_light = 1.1975e+00 from= 5.6e-05 to= 6.0e-05\nvout_min = 1.1971580000e+00\nvout_max = 1.197513e+00\n"
-    datasheet::log_figures $text {vout_min vout_max} run.log
-} -result {vout_min 1.197158 vout_max 1.197513}
-
-foreach {name text pattern} {
-    missing "vout_min = 1.19\n" {*prints no vout_max}
-    twice "vout_min = 1.19\nvout_max = 1.2\nvout_max = 1.21\n" {*prints vout_max more than once}
-    nan "vout_min = 1.19\nvout_max = nan\n" {*"nan" is not a number}
-} {
-    test figures-error-$name "rejects a log where a figure is $name" -body {
-        datasheet::log_figures $text {vout_min vout_max} run.log
-    } -returnCodes error -match glob -result $pattern
-}
 
 set csv "row,where,value,unit,netlist
 function,tt cload=1e-10 iload=0.0001,1.197307,V,schematic
@@ -240,7 +182,7 @@ test extracted-error {a run folder without the extracted core is an error} -body
 # characteristics
 
 test characteristics-1 {rows, limits, typical values at tt and sources} -body {
-    set rows [datasheet::characteristics [file join $cases spec_run] 0000000]
+    set rows [datasheet::characteristics [file join $cases spec_run]]
     list [llength $rows] [lrange [lindex $rows 0] 1 4] [lindex $rows 1 1] [lindex $rows 1 3] \
             [lindex $rows 1 8] [lindex $rows 2 7]
 } -result {3 {{≥ 1.17 and ≤ 1.23} 1.1966 {1.1969 to 1.1972} 1.1966} {≤ 15 (goal)} 27.788 missed model}
@@ -266,16 +208,17 @@ test characteristics-error-header {a table without its header is an error} -body
 } -returnCodes error -match glob -result {*no spec table header}
 
 test characteristics-error-line {a garbled table line is an error} -body {
-    set text [datasheet::read_text [file join $cases spec_run table.md]]
+    set text [datasheet::read_text [file join $cases spec_run spec table.md]]
     datasheet::table_rows "$text| half a row | at most 1 |\n" table
 } -returnCodes error -match glob -result {*unparsed line*}
 
 test characteristics-error-count {rows of values that do not match the table are an error} -body {
-    set folder [makeDirectory short_run]
-    file copy -force [file join $cases spec_run table.md] $folder
-    set values [split [datasheet::read_text [file join $cases spec_run values.csv]] \n]
+    set folder [file join [makeDirectory short_run] spec]
+    file mkdir $folder
+    file copy -force [file join $cases spec_run spec table.md] $folder
+    set values [split [datasheet::read_text [file join $cases spec_run spec values.csv]] \n]
     makeFile [join [lrange $values 0 4] \n] values.csv $folder
-    datasheet::characteristics $folder 0000000
+    datasheet::characteristics [file dirname $folder]
 } -returnCodes error -match glob -result {*3 table rows but 2 rows of values} -cleanup {
     removeDirectory short_run
 }

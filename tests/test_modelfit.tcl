@@ -364,6 +364,23 @@ test load-step-3 {a garbled record fails} -body {
     modelfit::load_step $times [lreplace $values 5 5 x] 10e-6 20e-6 30e-6
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# printed figures
+
+test figures-1 {printed figures by name, measure lines left alone} -body {
+    set text "v_light = 1.1975e+00 from= 5.6e-05 to= 6.0e-05\nvout_min = 1.1971580000e+00\nvout_max = 1.197513e+00\n"
+    modelfit::log_figures $text {vout_min vout_max} run.log
+} -result {vout_min 1.197158 vout_max 1.197513}
+
+foreach {name text pattern} {
+    missing "vout_min = 1.19\n" {*prints no vout_max}
+    twice "vout_min = 1.19\nvout_max = 1.2\nvout_max = 1.21\n" {*prints vout_max more than once}
+    nan "vout_min = 1.19\nvout_max = nan\n" {*"nan", not a finite number}
+} {
+    test figures-error-$name "rejects a log where a figure is $name" -body {
+        modelfit::log_figures $text {vout_min vout_max} run.log
+    } -returnCodes error -match glob -result $pattern
+}
+
 # relative error
 
 test error-pct-1 {the reference is the second argument} -body {
