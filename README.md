@@ -141,8 +141,8 @@ row listed in signoff/pending, and SIGNOFF PASS for the drawn core.
 
 CI runs `.ci/run`, which installs make, Tcl and tcllib from Debian, checks that ngspice, signoff,
 Magic, Netgen, KLayout, Icarus Verilog and the sky130A kit are present, and runs `make test`.
-In a clean clone of commit c0e1cb7 on 8 cores with an empty HOME, `make test` took 232 s, of
-which the regulator's specification rows took 120 s and its planted faults 75 s.
+In a clean clone of commit cf220a1 on 8 cores with an empty HOME, `make test` took 116 s, of
+which the regulator's specification rows took 53 s and its planted faults 28 s.
 
 ## Ports
 
