@@ -7,7 +7,8 @@ rsup sup vin 0.5
 vrefsrc refsrc 0 pwl(0 0 1u 0.6)
 rref refsrc vref 1k
 
-xdut vin vref vout 0 wacrail
+ren vin en 100k
+xdut vin vref en vout 0 wacrail
 
 * 0.1 mA by resistor, then sinks to 1 mA and 10 mA once the soft-start has settled
 rload vout 0 12k

@@ -11,7 +11,8 @@ vref reference 0 0.6
 rref reference vref 1k
 
 * regulator, built from its leaves so that the core's own nets are read
-xcore vin vref fb vout v2 vout 0 wacrail_core
+ren vin en 100k
+xcore vin vref en fb vout v2 vout 0 wacrail_core
 xpass vin v2 vout wacrail_pass
 xdiv vout fb 0 wacrail_div
 rload vout 0 {1.2/iload}
@@ -27,14 +28,14 @@ xunit unit gate vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=
 
 .control
 set num_threads=1
-save v(vin) v(xcore.sten) v(xcore.rs) v(xcore.vbp) i(vunit)
+save v(vin) v(xcore.ok) v(xcore.rs) v(xcore.vbp) i(vunit)
 tran 20n 60u
 
 let unit = -i(vunit)*1e6
 let rsmv = v(xcore.rs)*1e3
 meas tran unit_ua find unit at=59u
-* sten under 0.3 v leaves the discharge device off at every corner
-meas tran rs_release_mv find rsmv when v(xcore.sten)=0.3 fall=last
+* the soft-start lets go when ok rises
+meas tran rs_release_mv find rsmv when v(xcore.ok)=0.6 rise=last
 meas tran rs_end_mv find rsmv at=59u
 .endc
 .end

@@ -7,7 +7,8 @@ rsup sup vin 0.5
 vrefsrc refsrc 0 pwl(0 0 1u 0.6)
 rref refsrc vref 1k
 
-xdut vin vref vout 0 wacrail
+ren vin en 100k
+xdut vin vref en vout 0 wacrail
 
 * 1 mA by resistor, 4 mA step with 1 us edges
 rload vout 0 1.2k
@@ -23,6 +24,7 @@ meas tran v_before avg v(vout) from=58u to=60u
 meas tran v_low min v(vout) from=60u to=81u
 meas tran v_loaded avg v(vout) from=79u to=81u
 meas tran v_high max v(vout) from=81u to=100u
+meas tran low_after min v(vout) from=81u to=100u
 let undershoot_mv = 1000*(v_before - v_low)
 let overshoot_mv = 1000*(v_high - v_loaded)
 print undershoot_mv overshoot_mv

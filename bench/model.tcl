@@ -118,12 +118,13 @@ set deck [preamble "wacrail model, transients"]
 append deck "
 vrefsrc refsrc 0 pwl(0 0 1u $vref)
 
-* core alone, its pair held at balance
+* core alone, fb held at vss so that the soft-start starts from zero
 vsupc supc 0 pwl(0 0 20u 0 30u $vstart)
 rsupc supc vinc 0.5
 rrefc refsrc vrefc 1k
-vfbc fbc 0 $vref
-xcorec vinc vrefc fbc outc v2c outc 0 wacrail_core
+vfbc fbc 0 0
+renc vinc enc 100k
+xcorec vinc vrefc enc fbc outc v2c outc 0 wacrail_core
 rloadc outc 0 100k
 cv2c v2c 0 1p
 
@@ -131,7 +132,8 @@ cv2c v2c 0 1p
 vsups sups 0 pwl(0 0 20u $vdd)
 rsups sups vins 0.5
 rrefs refsrc vrefs 1k
-xcores vins vrefs fbs vouts v2s vouts 0 wacrail_core
+rens vins ens 100k
+xcores vins vrefs ens fbs vouts v2s vouts 0 wacrail_core
 xpasss vins v2s vouts wacrail_pass
 xdivs vouts fbs 0 wacrail_div
 rloads vouts 0 $rload
@@ -142,7 +144,8 @@ cloads vouts 0 {cload}
 vsupu supu 0 pwl(0 0 20u 0 30u $vstart)
 rsupu supu vinu 0.5
 rrefu refsrc vrefu 1k
-xcoreu vinu vrefu fbu voutu v2u voutu 0 wacrail_core
+renu vinu enu 100k
+xcoreu vinu vrefu enu fbu voutu v2u voutu 0 wacrail_core
 xpassu vinu v2u voutu wacrail_pass
 xdivu voutu fbu 0 wacrail_div
 rloadu voutu 0 $rload
@@ -152,14 +155,14 @@ cloadu voutu 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vinc) v(xcorec.sten) v(xcorec.rs) v(vouts) v(voutu)
+save v(vinc) v(xcorec.ok) v(xcorec.rs) v(vouts) v(voutu)
 tran 10n 100u
 let vin = v(vinc)
-let sten = v(xcorec.sten)
+let ok = v(xcorec.ok)
 let rs = v(xcorec.rs)
 let step = v(vouts)
 let start = v(voutu)
-wrdata tran.txt vin sten rs step start
+wrdata tran.txt vin ok rs step start
 quit 0
 .endc
 .end
@@ -244,9 +247,9 @@ if {[catch {
 
 # bias start and soft-start, on the core alone
 if {[catch {
-    set tran [modelfit::read_table tran.txt {time vin sten rs step start}]
+    set tran [modelfit::read_table tran.txt {time vin ok rs step start}]
     dict with tran {}
-    set release [modelfit::crossing $time $sten 0.3 fall]
+    set release [modelfit::crossing $time $ok 0.6 rise]
     set vin_start [modelfit::value_at $time $vin $release]
     set rs_release [modelfit::value_at $time $rs $release]
     set rs_settled [modelfit::crossing $time $rs [expr {0.98*$vref}] rise $release]

@@ -7,7 +7,8 @@ rsup sup vin 0.5
 vrefsrc refsrc 0 0.6
 rref refsrc vref 1k
 
-xdut vin vref vout 0 wacrail
+ren vin en 100k
+xdut vin vref en vout 0 wacrail
 
 vload vout load 0
 rload load 0 {1.2/iload}

@@ -8,7 +8,8 @@ rsup sup vin 0.5
 vrefsrc refsrc 0 pwl(0 0 1u 0.6)
 rref refsrc vref 1k
 
-xdut vin vref vout 0 wacrail
+ren vin en 100k
+xdut vin vref en vout 0 wacrail
 
 * resistive load, so nothing is drawn from a dead output
 rload vout 0 {1.2/iload}

@@ -1,4 +1,4 @@
-.subckt wacrail_bias vin vbp sten vss
+.subckt wacrail_bias vin vbp vn sten eni enb vss
 
 * beta multiplier
 * w/l = 4 keeps every unit source in weak inversion, so m6 stays saturated at ff_hot
@@ -23,7 +23,9 @@ xr4 r3 ksource vss sky130_fd_pr__res_high_po_0p69 l=45
 
 * start-up latch
 * kick, four times the hold-down so that the latch always flips
-xkick vbp sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkick vbp sten kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the kick alone would draw 8 to 19 ua from vin with en low and sten high
+xkickon kick eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak hold-down of the delay node
 xhold delay sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * unit copy of the bias current
@@ -42,5 +44,11 @@ xndown sten delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.1
 * sten rises again before the bias restarts.
 * lvt for the lowest threshold, l = 1 for low leakage while the latch is reset
 xclamp delay delay vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+xoffp vbp eni vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an empty delay node raises sten, so the rise of en starts the bias as a power-up does
+xoffd delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends wacrail_bias

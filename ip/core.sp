@@ -2,12 +2,21 @@
 .include softstart.sp
 .include stage1.sp
 .include stage2.sp
+.include enable.sp
+.include detect.sp
+.include hold.sp
+.include slew.sp
 
-.subckt wacrail_core vin vref fb cm v2 vout vss
+.subckt wacrail_core vin vref en fb cm v2 vout vss
 
-xbias vin vbp sten vss wacrail_bias
-xsoft vref sten rs vss wacrail_softstart
+xenable vin en enb eni vss wacrail_enable
+xbias vin vbp vn sten eni enb vss wacrail_bias
+xdetect vin vref vbp sten eni enb ok okb vss wacrail_detect
+xsoft vref ok okb fb rs vss wacrail_softstart
+xhold vin ok okb enb v1 v2 vout vss wacrail_hold
 xs1 vin vbp rs fb v1 x tail vss wacrail_stage1
+xslew vin vbp vn vout v2 vss wacrail_slew
+
 xs2 vin vbp v1 x v2 vout vss wacrail_stage2
 
 * inner miller

@@ -2,8 +2,8 @@
 .include pass.sp
 .include divider.sp
 
-.subckt wacrail vin vref vout vss
-xcore vin vref fb vout v2 vout vss wacrail_core
+.subckt wacrail vin vref en vout vss
+xcore vin vref en fb vout v2 vout vss wacrail_core
 xpass vin v2 vout wacrail_pass
 xdiv vout fb vss wacrail_div
 .ends wacrail

@@ -20,7 +20,8 @@ proc regbench::copy {name args} {
 vsup$s sup$s 0 {vdd}
 rsup$s sup$s vin$s 0.5
 rref$s refsrc vref$s 1k
-xcore$s vin$s vref$s fb$s $cm v2$s $out 0 wacrail_core
+ren$s vin$s en$s 100k
+xcore$s vin$s vref$s en$s fb$s $cm v2$s $out 0 wacrail_core
 xpass$s vin$s v2$s vout$s wacrail_pass
 xdiv$s vout$s fbd$s 0 wacrail_div
 rload$s vout$s 0 {1.2/iload}
