@@ -75,11 +75,17 @@ crossings:
 	  ( $$sim bias regulate startup --corner $$corner --out build/crossings/$$corner -j 1 \
 	      > build/crossings/$$corner.log 2>&1; \
 	    $$sim loop --corner $$corner --at iload=1e-4,3e-4,1e-3 --at cload=1e-11,3e-11,1e-10 \
-	      --out build/crossings/$$corner.loop -j 1 >> build/crossings/$$corner.log 2>&1 ) & \
+	      --out build/crossings/$$corner.loop -j 1 >> build/crossings/$$corner.log 2>&1; \
+	    $$sim brownout dropexit --corner $$corner --at vdd=1.8 --at iload=1e-4 --at cload=1e-11 \
+	      --out build/crossings/$$corner.dips -j 1 >> build/crossings/$$corner.log 2>&1; \
+	    $$sim linestep enable --corner $$corner --at iload=1e-4 --at cload=1e-11 \
+	      --out build/crossings/$$corner.steps -j 1 >> build/crossings/$$corner.log 2>&1; \
+	    $$sim fullstep --corner $$corner --at cload=1e-11 \
+	      --out build/crossings/$$corner.load -j 1 >> build/crossings/$$corner.log 2>&1 ) & \
 	done; \
 	wait; status=0; \
 	for corner in $(CROSSINGS); do \
-	  test "$$(grep -c '^Not a sign-off' build/crossings/$$corner.log)" = 2 || \
+	  test "$$(grep -c '^Not a sign-off' build/crossings/$$corner.log)" = 5 || \
 	    { echo "$$corner: a run did not finish"; status=1; }; \
 	done; \
 	grep -h '^row' build/crossings/*.log | grep -v '^row function_tt' | sort; \

@@ -29,7 +29,7 @@ xunit unit gate vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=
 .control
 set num_threads=1
 save v(vin) v(xcore.ok) v(xcore.rs) v(xcore.vbp) i(vunit)
-tran 20n 60u
+tran 100n 60u
 
 let unit = -i(vunit)*1e6
 let rsmv = v(xcore.rs)*1e3

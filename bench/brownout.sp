@@ -20,7 +20,7 @@ save v(vout)
 foreach dip 0 0.5 0.9
   alterparam vlow = $dip
   reset
-  tran 20n 70u
+  tran 100n 70u
   meas tran vout_peak max v(vout) from=40u to=70u
   meas tran low_dip min v(vout) from=40u to=45u
   meas tran low_after min v(vout) from=45u to=70u

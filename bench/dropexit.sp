@@ -1,9 +1,11 @@
 wacrail dip into dropout and back
 .include ../ip/wacrail.sp
-.param vdd=1.8 iload=1m cload=100p
+.param vdd=1.8 iload=1m cload=100p vlow=1.1
 
-* regulating, then the input falls to 1.1 V in 1 us, stays 5 us and is back at 47 us
-vsup sup 0 pwl(0 0 10u {vdd} 40u {vdd} 41u 1.1 46u 1.1 47u {vdd})
+* regulating, then the input falls to vlow in 1 us, stays 5 us and is back at 47 us.
+* 1.3 and 1.35 V lie at and just above the supply detector's trip, where the loop is in
+* dropout at 10 mA.
+vsup sup 0 pwl(0 0 10u {vdd} 40u {vdd} 41u {vlow} 46u {vlow} 47u {vdd})
 rsup sup vin 0.5
 vrefsrc refsrc 0 pwl(0 0 1u 0.6)
 rref refsrc vref 1k
@@ -17,14 +19,18 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 20n 72u
-meas tran vout_peak max v(vout) from=40u to=72u
-meas tran low_dip min v(vout) from=40u to=47u
-meas tran low_after min v(vout) from=47u to=72u
-meas tran vmin min v(vout) from=67u to=72u
-meas tran vmax max v(vout) from=67u to=72u
-let settle_pct = 100*max(abs(vmin-1.2), abs(vmax-1.2))/1.2
-let second_mv = 1000*(low_after - low_dip)
-print settle_pct second_mv
+foreach dip 1.1 1.3 1.35
+  alterparam vlow = $dip
+  reset
+  tran 100n 72u
+  meas tran vout_peak max v(vout) from=40u to=72u
+  meas tran low_dip min v(vout) from=40u to=47u
+  meas tran low_after min v(vout) from=47u to=72u
+  meas tran vmin min v(vout) from=67u to=72u
+  meas tran vmax max v(vout) from=67u to=72u
+  let settle_pct = 100*max(abs(vmin-1.2), abs(vmax-1.2))/1.2
+  let second_mv = 1000*(low_after - low_dip)
+  print settle_pct second_mv
+end
 .endc
 .end

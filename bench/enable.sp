@@ -18,7 +18,7 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout) i(vsup) i(vrefsrc)
-tran 20n 66u
+tran 100n 66u
 meas tran iin avg i(vsup) from=30u to=40u
 meas tran iref avg i(vrefsrc) from=30u to=40u
 meas tran vout_off max v(vout) from=30u to=40u

@@ -18,7 +18,7 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 5n 100u
+tran 10n 100u
 meas tran v_before avg v(vout) from=58u to=60u
 meas tran v_low min v(vout) from=60u to=81u
 meas tran v_loaded avg v(vout) from=79u to=81u

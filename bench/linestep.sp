@@ -17,7 +17,7 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 20n 80u
+tran 100n 80u
 meas tran vout_peak max v(vout) from=40u to=80u
 meas tran vout_low min v(vout) from=40u to=80u
 .endc

@@ -38,37 +38,27 @@ cloadb voutb 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Each copy is solved with the other one's supply cut, so that a failed operating
-* point of the pair cannot fall back to a transient one, which leaves the 1 F hold
-* uncharged.
-alter rsupb = 1e12
 op
 let vout_op = v(vout)
 let ibias_ua = 1e6*(-i(vsup) - i(vload))
 print vout_op ibias_ua
 
-* outer loop, voltage and current injection
-ac dec 20 10m 1g
-let tv_outer = -v(fbdiv)/v(fbcore)
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 10m 1g
-let ti_outer = i(vinj)/(1 - i(vinj))
-
-* inner loop
-alter rsup = 1e12
-alter rsupb = 0.5
-alter @iinj[acmag]=0
+* voltage injection
 alter @vinjb[acmag]=1
 ac dec 20 10m 1g
+let tv_outer = -v(fbdiv)/v(fbcore)
 let tv_inner = -v(voutb)/v(cm)
+
+* current injection
+alter @vinj[acmag]=0
 alter @vinjb[acmag]=0
+alter @iinj[acmag]=1
 alter @iinjb[acmag]=1
 ac dec 20 10m 1g
+let ti_outer = i(vinj)/(1 - i(vinj))
 let ti_inner = i(vinjb)/(1 - i(vinjb))
 
-wrdata outer.txt ac1.tv_outer ac2.ti_outer
-wrdata inner.txt ac3.tv_inner ac4.ti_inner
+wrdata outer.txt ac1.tv_outer ti_outer
+wrdata inner.txt ac1.tv_inner ti_inner
 .endc
 .end

@@ -12,6 +12,7 @@ namespace import regbench::copy regbench::short regbench::drive
 
 set deck "wacrail loop fit\n.include $header\n.include $netlist\n"
 append deck ".param iload=$iload cload=$cload\n"
+append deck [regbench::solver]
 append deck "vrefsrc refsrc 0 0.6\n"
 
 # closed loop, Middlebrook break at fb

@@ -36,7 +36,7 @@ proc write_deck {name text} {
 }
 
 proc preamble {title} {
-    return "$title\n.include $::header\n.include $::netlist\n.param vdd=$::vdd iload=$::iload cload=$::cload\n"
+    return "$title\n.include $::header\n.include $::netlist\n.param vdd=$::vdd iload=$::iload cload=$::cload\n[regbench::solver]"
 }
 
 # stage figures: operating point, small signal and slew currents

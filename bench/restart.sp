@@ -17,7 +17,7 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 20n 110u
+tran 100n 110u
 meas tran vout_peak max v(vout) from=51u to=110u
 meas tran vmin min v(vout) from=84u to=110u
 meas tran vmax max v(vout) from=84u to=110u
@@ -26,7 +26,7 @@ print settle_pct
 
 alterparam trise = 1u
 reset
-tran 20n 110u
+tran 100n 110u
 meas tran vout_peak max v(vout) from=51u to=110u
 meas tran vmin min v(vout) from=75u to=110u
 meas tran vmax max v(vout) from=75u to=110u

@@ -17,7 +17,7 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 20n 80u
+tran 100n 80u
 wrdata startup.txt v(vout)
 meas tran vout_peak max v(vout)
 meas tran vmin min v(vout) from=50u to=80u

@@ -16,8 +16,15 @@ diode node x, from which the mirror feeds the first-stage output and the
 feedforward device M7 feeds the output. Both zeros of the loop gain lie in the
 left half plane, so the margin holds while the pass device's pole moves with
 load. A self-biased beta multiplier with a start-up latch biases every stage,
-and the reference reaches the input pair through an RC soft-start that the
-bias holds discharged until it runs.
+and the reference reaches the input pair through an RC soft-start.
+
+A supply detector compares a divider of the input with the reference. Below
+1.275 V, before the bias has run, or with EN low it holds the pass gate at VIN,
+clamps the first-stage output to VSS, cuts the reference from the soft-start
+and ties the soft-start node to the divider tap, so the output is off and the
+next start begins from the level the output has decayed to. Two slope-triggered
+paths act on the pass gate when the output falls or rises faster than about
+0.6 V/us. EN low also stops the bias and pulls the output to VSS.
 
 Block diagram
 -------------
@@ -31,12 +38,18 @@ Block diagram
      | beta    |     | lvt pair     |      | NMOS CS M5     |    | pfet_01v8 |
      | mult.   |     | M1 fb, M2 rs |  x   | PMOS load M6   |    '-----+-----'
      | start-up|     | mirror M3/M4 +----->| feedforward M7 +--.       |
-     '--+------'     '--^-------^---'      '----------------'  |       |
-        | sten       rs |       | fb    Cm1+Rm1: v1 to v2      +-- VOUT+
-     .--+--------.      |       |       Cm2: VOUT to x         |       |
+     '---------'     '--^-------^---'      '----------------'  |       |
+                     rs |       | fb    Cm1+Rm1: v1 to v2      +-- VOUT+
+     .-----------.      |       |       Cm2: VOUT to x         |       |
      | softstart +------'       '---- divider 2:1 <------------+-------'
-     '--^--------'
-    VREF
+     '--^-----^--'
+    VREF      | ok
+     .--------+--. sten  .--------.  EN
+     | detector  |<------+ bias   |<---- enable: bias off, ok low, VOUT to VSS
+     | VIN/VREF  |       '--------'
+     '--+--------'
+        | ok: while low, v2 held at VIN, v1 at VSS, rs following fb, VREF cut
+     VOUT --> slew paths --> v2   (fast falls pull v2 down, fast rises pull it up)
 
 Ports
 -----
@@ -53,6 +66,11 @@ Ports
    * - VREF
      - input
      - 0.6 V reference, drawn through the soft-start filter, no DC current
+   * - EN
+     - input
+     - enable, CMOS levels from a logic supply of at most VIN: high above
+       1.2 V, low below 0.4 V; low turns the regulator off and pulls VOUT to
+       VSS
    * - VOUT
      - output
      - 1.2 V, 0.1 to 10 mA, 10 to 100 pF
@@ -80,6 +98,24 @@ Operating conditions
      - -40 to 125 C
    * - Input ramp at power-up
      - 10 us from 0 to 1.8 V or slower, with VREF present
+   * - EN
+     - tied high, or a logic level of at most VIN; the rise of EN is a
+       power-up with VIN present
+
+Undervoltage and power-down
+---------------------------
+
+The output is turned off while the input is below 17/8 of VREF (1.275 V), with
+no hysteresis, and also while EN is low. A loop left in dropout winds its pass
+gate to VSS and cannot release it before the output follows an input that
+returns within a microsecond, so the output is held off instead and restarts
+through the soft-start from the level it has decayed to. Logic on the rail
+therefore loses its supply in any dip below that level. Between the trip and
+about 1.41 V the loop can still wind up at 10 mA, and an input that returns
+from there within a microsecond drives the output above 1.3 V (the row
+dropexit_peak, which is open). With EN low the input draws only leakage,
+mostly the pass device's, which the output pull-down sinks. The rows below
+give it at every corner.
 
 The regulator was simulated at five corners: tt at 1.8 V and 27 C, ss at 1.5 V
 with high resistors and capacitors at -40 and 125 C, and ff at 1.95 V with low
@@ -954,14 +990,14 @@ infinite output.
 Layout
 ------
 
-The error amplifier core (bias, soft-start, both stages, Cm1, Rm1 and Cm2) is
-drawn by layout/core.tcl with the kit's device generators and covers
-21,007 um2 (159 by 132 um). It is clean in Magic's full DRC rules and in the
+The core (bias, soft-start, supply detector, hold, enable buffer, slew paths,
+both stages, Cm1, Rm1 and Cm2) is drawn by layout/core.tcl with the kit's
+device generators and covers 23,791 um2 (158.5 by 150.1 um). It is clean in Magic's full DRC rules and in the
 kit's KLayout deck, and matches its schematic in LVS. The input pair is drawn
 in common-centroid rows with dummies in a well tied to its tail. The pass
 device and the divider are not drawn: they stay schematic in every run.
 
 .. image:: core.png
 
-The core's pins are labelled on metal4 along its lower edge (vin, vref, fb,
-v2 and vout), on metal3 (cm) and on metal1 (vss).
+The core's pins are labelled on metal4 along its lower edge (vin, vref, en,
+fb, v2 and vout), on metal3 (cm) and on metal1 (vss).

@@ -162,6 +162,69 @@ Bias fault no longer caught
    changed nothing that a row simulated. It now patches the layout script as
    well and rebuilds the layout.
 
+Supply and load transients
+--------------------------
+
+The figures in this section come from ngspice runs of the schematic at the
+corner named, made while the supply detector, the hold and the slew paths were
+brought up. CI does not repeat them.
+
+Output above 1.3 V after every supply dip
+   With the bias dead or the loop wound up in dropout, nothing held the pass
+   gate while the input returned in 1 us, and the output followed the input to
+   1.54 to 1.64 V at tt. A comparator of the input's divider tap against VREF
+   now holds the pass gate at VIN and clamps v1 to VSS below 1.275 V, and the
+   output never exceeds its level before the dip.
+
+Second outage from the start-up latch
+   sten pulses high when the input returns fast, because the latch's delay node
+   lags the input. Its pulse discharged the soft-start and the output fell from
+   1.6 V to 0.2 V after the input was back. The soft-start is no longer
+   discharged by sten. While the supply is low it follows fb through a switch,
+   so a restart begins at the present output.
+
+Soft-start too slow to follow the output
+   The first tracking switch joined a 4.1 pF soft-start capacitor to fb through
+   the divider's 76 kOhm, a time constant of 0.3 us, and after a dip to 0 V the
+   soft-start was still at 0.56 V when the loop restarted. The filter is now
+   0.75 MOhm and 1.37 pF, a time constant near 1 us, which the switch follows
+   in 0.1 us. Start-up no longer needs the longer filter, because the loop
+   is released only above 1.275 V, where it cannot fall into dropout.
+
+False release while the bias starts
+   While the kick pulled vbp low, the bias current surged, the comparator's
+   mirror ran out of headroom and its output rose for 120 ns at an input of
+   1.08 V. ok is now also held low by sten, which stays high until the bias
+   has run. A sense of the bias current tried in its place glitched at every
+   corner.
+
+Late trip on a fast fall
+   On an input falling at 1 V/us the divider tap lagged and the comparator
+   tripped as low as 1.13 V at ss_cold, close to the 1.1 V dip. A 0.2 pF
+   capacitor from VIN to the tap now makes the divider follow fast edges, and
+   the trip lies at 1.27 to 1.31 V.
+
+Hysteresis against the operating point
+   A switch that shorted the divider's last unit gave the detector 96 mV of
+   hysteresis. With it, the operating point of the decks that hold many copies
+   of the regulator (loop, loop fit and model) failed to converge at ss_cold
+   and fell back to a transient one, which left their 1 F holds uncharged and
+   their figures wrong. The switch has been removed, and the detector has a
+   single threshold.
+
+Pass gate lost to a pre-biased v1
+   v1 was first clamped to a replica of M5 at about twice the stage-2 current,
+   so that the pass gate would start down at once on release. The stage-1
+   current still reaching v1 raised the replica to 0.78 to 0.92 V, M5 then
+   outran the hold, and the output followed the input to 1.4 to 1.67 V. v1 is
+   clamped to VSS.
+
+Slope paths ringing
+   Undershoot and overshoot paths that switched the pass gate with the full
+   strength of a 4 um device made a 25 MHz relaxation oscillation with the
+   pass device at 10 mA, and the 0.1 to 10 mA step fell by up to 2.4 V. Each
+   path's current into the pass gate is now capped, 15 uA down and 5 uA up.
+
 Model
 -----
 

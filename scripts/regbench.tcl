@@ -38,6 +38,12 @@ cload$s vout$s 0 {cload}
     return $text
 }
 
+# The decks of many copies solve about twice as fast with KLU. None of them runs a
+# noise analysis, which KLU would spoil.
+proc regbench::solver {} {
+    return ".options klu\n"
+}
+
 # AC short of a node, with its current read through a 0 V source
 proc regbench::short {tag node} {
     return "vsh$tag $node sh$tag 0\ncsh$tag sh$tag 0 1\n"

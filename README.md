@@ -21,12 +21,18 @@ then lie in the left half plane, and the margin holds as the pass device's pole 
   | beta    |     | lvt pair     |      | NMOS CS M5     |    | pfet_01v8 |
   | mult.   |     | M1 fb, M2 rs |  x   | PMOS load M6   |    '-----+-----'
   | start-up|     | mirror M3/M4 +----->| feedforward M7 +--.       |
-  '--+------'     '--^-------^---'      '----------------'  |       |
-     | sten       rs |       | fb    Cm1+Rm1: v1 to v2      +-- VOUT+
-  .--+--------.      |       |       Cm2: VOUT to x         |       |
+  '---------'     '--^-------^---'      '----------------'  |       |
+                  rs |       | fb    Cm1+Rm1: v1 to v2      +-- VOUT+
+  .-----------.      |       |       Cm2: VOUT to x         |       |
   | softstart +------'       '---- divider 2:1 <------------+-------'
-  '--^--------'
- VREF
+  '--^-----^--'
+ VREF      | ok
+  .--------+--. sten  .--------.  EN
+  | detector  |<------+ bias   |<---- enable: bias off, ok low, VOUT to VSS
+  | VIN/VREF  |       '--------'
+  '--+--------'
+     | ok: while low, v2 held at VIN, v1 at VSS, rs following fb, VREF cut
+  VOUT --> slew paths --> v2   (fast falls pull v2 down, fast rises pull it up)
 ```
 
 ## Results
@@ -87,18 +93,22 @@ Drawn core alone, `signoff run signoff/wacrail_core.toml` on commit a5647fd:
 <!-- end results -->
 
 The rows from "Loop bench operating point" on are the project's own. They hold
-the AC benches' operating points, the DC loop gain, the inner loop's margin, a
-restart after a 3 us supply interruption, the bias block and the model's own
-output and start-up to their bands. The quiescent current of 27.8 uA misses the
-15 uA stretch goal, which gates nothing. hand_terms is out of reach for this
-loop (three attempts are recorded in signoff/pending).
+the AC benches' operating points, the DC loop gain, the inner loop's margin,
+restarts after supply interruptions, the bias block, the model's own output and
+start-up, and the output through supply dips, line steps, the full 0.1 to
+10 mA load step and the rise of EN. Every row of the specification is met but
+hand_terms, which is recorded as out of reach (signoff/attempts). Five rows of
+the project's own on supply and load transients are not met, and
+signoff/pending gives each with its best figure and reason. The quiescent
+current misses the 15 uA stretch goal, which gates nothing.
 
 ## The drawn core
 
 layout/core.tcl draws the core with the kit's device generators and wires it by coordinates in
 metal1 to metal4: risers in metal2, tracks in metal3 in the channels between the device rows, and
-trunks in metal4 between the channels. It covers 21,007 um2 (159 by 132 um). The input pair is
-two rows of eight fingers, ABBA over BAAB with a dummy at each end, in one well tied to the tail.
+trunks in metal4 between the channels. It covers 23,791 um2 (158.5 by 150.1 um). The supply
+detector's divider lies across the top, over a row that holds its comparator and the slew paths.
+The input pair is two rows of eight fingers, ABBA over BAAB with a dummy at each end, in one well tied to the tail.
 The mirror and the boost sources are interdigitated in the same pattern, the unit sources share
 one row with a dummy unit at each end, and each resistor string has a dummy strip at both ends.
 The pass device and the divider stay schematic.
@@ -126,7 +136,7 @@ The datasheet gives the parameter set of every corner and the agreement at each.
 | `make layout` | build/gds/wacrail_core.gds from a clean folder |
 | `make sim B=loop C=ss_cold` | one testbench at one corner |
 | `make worst` | the loop and supply-rejection benches at the conditions where each loop row is tightest, in parallel |
-| `make crossings` | the bias, regulate, startup and loop benches at the crossing corners of crossings/wacrail.toml, outside CI; the results are in doc/crossings.rst |
+| `make crossings` | the bias, regulate, startup and loop benches, and one condition of each transient bench, at the crossing corners of crossings/wacrail.toml, outside CI; the results are in doc/crossings.rst |
 | `make picture` | doc/core.png from the drawn core, with the kit's Python (`PYTHON_EXE`) |
 | `make demo` | the start-up and the load step at the typical corner |
 | `make datasheet` | the datasheet's plots, its tables and the results table above, from runs of the checked-out commit, outside CI |
@@ -150,6 +160,7 @@ which the regulator's specification rows took 53 s and its planted faults 28 s.
 |---|---|---|
 | VIN | supply | 1.5 to 1.95 V input, source of the pass device and of every bias current |
 | VREF | input | 0.6 V reference into the soft-start filter, no DC current |
+| EN | input | enable, high above 1.2 V and low below 0.4 V, from a logic supply of at most VIN; low turns the regulator off and pulls VOUT to VSS |
 | VOUT | output | 1.2 V, 0.1 to 10 mA, 10 to 100 pF |
 | VSS | ground | one ground for every block |
 
