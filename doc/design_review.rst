@@ -133,7 +133,10 @@ Later cases
        some 40 time constants of the discharge. The release is timed rather than
        sensed from rs. After an interruption an lvt diode empties the delay
        node into vin, so the hold starts again. In the sign-off run of commit
-       9177e34 (schematic) rs is released below 18 mV at every corner.
+       9177e34 (schematic) rs was released below 18 mV at every corner. The
+       discharge has since given way to the tracking of P1: while the supply
+       detector holds the output off, rs follows fb, and the reference is
+       cut from the filter.
      - startup (the reference settles for 20 us before the ramp), restart
        (a 3 us interruption), softstart_release.
    * - L2
@@ -257,10 +260,10 @@ Review of the plan for the drawn core and the model
        softstart_release never saw the drawn core.
      - moderate
      - The bias bench is built on wacrail_core through its ports and reads
-       the labelled nets sten, rs and vbp; a buffered copy of vbp drives a
-       unit replica in the bench. The model bench takes the bias-start
-       threshold and the soft-start time constant from sten and rs of the
-       extracted core alone.
+       the labelled nets ok, rs and vbp; a buffered copy of vbp drives a
+       unit replica in the bench. The model bench takes the release threshold
+       and the soft-start time constant from ok and rs of the extracted core
+       alone. Both read sten until the supply detector took over the release.
      - bias_unit, softstart_release and model_startup on the extracted core.
    * - D4
      - Generic res_high_po names do not match the generator's devices, and a
@@ -276,3 +279,192 @@ Review of the plan for the drawn core and the model
      - ``make layout`` writes build/gds/wacrail_core.gds from a clean
        folder and runs before sign-off; the layout fault rebuilds it.
      - The faults check of signoff/wacrail_core.toml.
+
+Review of the landed regulator
+------------------------------
+
+The regulator as signed off on commit a5647fd was read again with transients
+beyond the specification's benches. Unless a run is named, the figures in the
+last column come from the sign-off run made by ``make datasheet`` on commit
+c5b6b7f, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The input falls from 1.8 V to 0 for 3 us and returns in 1 us. The bias
+       is dead while the input returns, so nothing holds the pass gate and
+       the output reaches 1.60 V at tt and 1.72 V at ss_cold.
+     - serious
+     - A supply detector holds the pass gate at VIN and clamps v1 to VSS
+       below 1.275 V and until the bias has run. After the dips to 0, 0.5
+       and 0.9 V the output peaks at 1.1984 V at most, within 2 mV of its
+       level before the dip.
+     - brownout_peak; restart_peak and restart_settle, now also with a 1 us
+       return.
+   * - F2
+     - The input dips to 1.1 V for 5 us. The loop winds up in dropout and
+       the output peaks at 1.59 to 1.66 V when the input returns.
+     - serious
+     - The 1.1 V dip lies under the detector's trip, so the pass device is
+       held off instead of winding up. Dips to 1.3 and 1.35 V, between the
+       trip and the point where the loop leaves dropout at 10 mA, still wind
+       up and reach 1.28 to 1.48 V. That case is open (T3).
+     - dropexit_peak, open in signoff/pending.
+   * - F3
+     - The load steps from 0.1 to 10 mA and back with 1 us edges. The output
+       falls by up to 564 mV and peaks at 1.46 V at ss_hot, 10 pF.
+     - serious
+     - Slope-triggered undershoot and overshoot paths act on the pass gate.
+       The overshoot is met. The undershoot still reaches 391 mV at ss_hot,
+       10 pF (T4).
+     - fullstep_overshoot; fullstep_undershoot, open with three recorded
+       attempts.
+   * - F4
+     - The model's offset is taken from the closed-loop output, so its DC
+       output equals the transistors' by construction.
+     - moderate
+     - Not built yet. The offset moves to an open-loop bench of the pair in
+       the model's next revision.
+     - model_vout with the divider fault, once the offset is open-loop.
+
+Review of the plan for the transient parts and power-down
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A hold driven from sten alone: sten stays low through a dip and
+       pulses on the return, and its pulse discharged the soft-start, so the
+       output fell to 0.23 V with the input back.
+     - serious
+     - The hold follows a comparator of the input, and sten only keeps it
+       on until the bias has run. The soft-start is no longer discharged by
+       sten. It follows fb while the supply is low, so a restart begins at
+       the present output. A decline of up to 18 mV while the loop restarts
+       remains (T2).
+     - brownout_peak, brownout_second, dropexit_second.
+   * - P2
+     - With EN low and sten high, the kick alone draws 8.5 to 18.9 uA, and
+       the disabled output floats to 1.44 V at ff_hot.
+     - serious
+     - EN low gates the kick, holds vbp at VIN and the NMOS bias line at
+       VSS, empties the delay node, cuts VREF from the soft-start, holds the
+       pass gate and pulls VOUT to VSS. The off current is 0.1 uA at tt and
+       1.95 V. At ff_hot the pass device leaks about 82 uA through the
+       pull-down, with the output near 0.1 V.
+     - enable_off, enable_off_corners (reported), enable_peak,
+       enable_settle.
+   * - P3
+     - A level threshold near 50 mV fires in the specification's own step.
+     - serious
+     - The paths trigger on slope, near 0.6 V/us, above the plan's 0.5 V/us.
+       The specification's step keeps its undershoot and overshoot, and its
+       lowest output after the return edge is held by a row.
+     - undershoot, overshoot, loadstep_low_after.
+   * - P4
+     - Resistance between the divider's tap and VOUT costs dropout margin.
+     - moderate
+     - Not built yet: it belongs to the whole macro, which is not drawn.
+     - The macro's configuration, when drawn.
+   * - P5
+     - The 50 mA version on today's core keeps too little inner margin.
+     - moderate
+     - Not built yet: the 50 mA core gets its own sizing.
+     - The 50 mA configuration, when built.
+
+Review of the transient parts as built
+--------------------------------------
+
+The parts above were built in a form that differs from the plan: the detector
+holds the output off in every dip below its trip, rather than letting the loop
+track the input in dropout, and it has no hysteresis. One reviewer who saw only
+the specification, the plan and a description of the built parts worked the
+cases below. The figures of the reviewer's cases come from hand estimates and
+single-device ngspice runs of the kit, and those in the last two columns from
+the run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Any dip below about 1.27 V turns the rail off, even a dip to 1.22 V
+       that a loop in dropout could ride through at 0.1 mA, and nothing tells
+       the chip.
+     - serious
+     - Kept as designed and stated in the datasheet's section on
+       undervoltage. A loop-state anti-windup that lets the output track the
+       input in dropout is the fix that also closes T3. A power-good output
+       would be a new port, outside the plan's ports.
+     - The datasheet; brownout and dropexit rows.
+   * - T2
+     - At 100 pF and 0.1 mA the output still decays through its load while
+       the loop restarts, because the release waits for the end of sten's
+       pulse and the pass gate then needs about 0.3 us to come down.
+     - moderate
+     - Open. A lead at release and a replica clamp on v1 were tried and
+       failed (signoff/attempts).
+     - brownout_second and dropexit_second, open.
+   * - T3
+     - Between the trip and about 1.41 V at 10 mA the loop winds up with
+       nothing to stop it, and a return from there within 1 us overshoots.
+     - serious
+     - A case was added to the dropexit bench at 1.3 and 1.35 V, and it
+       reaches 1.48 V at ss_cold. Open.
+     - dropexit_peak, open.
+   * - T4
+     - A slope trigger limits the rate of the output's fall, not its depth.
+     - serious
+     - Open. A level term on the pass gate is the next step. A lower falling
+       trigger made the line step ring at ss_cold.
+     - fullstep_undershoot, open with three recorded attempts.
+   * - T5
+     - The 1 us soft-start rises at up to 1.16 V/us, above the overshoot
+       path's trigger, so the path acts during every start.
+     - moderate
+     - Open. No start overshoots at any corner.
+     - startup_peak, restart_peak, enable_peak.
+   * - T6
+     - Without hysteresis, an input resting within a source drop of the trip
+       cycles the rail, and buck ripple reaches the comparator through the
+       speed-up capacitor.
+     - moderate
+     - Open. The hysteresis switch was removed because the operating points
+       of the loop, loop-fit and model decks failed to converge with it at
+       ss_cold. Restoring it needs those decks to take their operating point
+       in another way.
+     - doc/failures.rst.
+   * - T7
+     - The NMOS that ties rs to fb cannot pass levels near 0.6 V, so after a
+       short shallow dip rs may stay at 0.6 V.
+     - minor
+     - Dips to 1.0 and 1.2 V for 0.2 and 1 us at tt and ss_cold, run on
+       the schematic while this review was worked, showed no output above
+       its level before the dip. No change.
+     - brownout_peak, dropexit_peak.
+   * - T8
+     - The off current at ff_hot is about 82 uA, almost three times the
+       quiescent current at tt.
+     - minor
+     - Stated in the datasheet at every corner. A longer pass device is
+       judged for the 50 mA version.
+     - enable_off_corners (reported).

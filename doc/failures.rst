@@ -91,6 +91,12 @@ Light-load plateau read before the soft-start settled
    release, about 4 mV short of its final value. The load now stays at 0.1 mA
    until 60 us, and that plateau is sampled from 56 us.
 
+Mismatch summary read no sample
+   When the datasheet generator took its log reader from the model's fit
+   code, one call in the mismatch summary kept the old unqualified name, so
+   ``make mismatch`` counted every one of its 900 runs as failed. The call now
+   names the shared reader.
+
 Loop-fit data written to the project root
    ngspice wrote its wrdata files to its working directory, which was the
    project root, so the loopfit bench could not find them in its run folder.

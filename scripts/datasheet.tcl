@@ -581,7 +581,7 @@ proc datasheet::condition_samples {out condition samples} {
     set result [dict create corner $corner vdd $vdd failed 0 vout_min {} vout_max {}]
     for {set sample 1} {$sample <= $samples} {incr sample} {
         set log [file join $folder spec accuracy ${corner}_vdd_${vdd}_sample_$sample run.log]
-        if {[catch {log_figures [read_text $log] {vout_min vout_max} $log} figures]} {
+        if {[catch {modelfit::log_figures [read_text $log] {vout_min vout_max} $log} figures]} {
             dict incr result failed
             continue
         }
