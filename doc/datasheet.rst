@@ -111,9 +111,11 @@ gate to VSS and cannot release it before the output follows an input that
 returns within a microsecond, so the output is held off instead and restarts
 through the soft-start from the level it has decayed to. Logic on the rail
 therefore loses its supply in any dip below that level. Between the trip and
-about 1.41 V the loop can still wind up at 10 mA, and an input that returns
-from there within a microsecond drives the output above 1.3 V (the row
-dropexit_peak, which is open). With EN low the input draws only leakage,
+the input at which the loop leaves dropout at 10 mA (about 1.41 V at ss_cold,
+by a hand estimate of the design review) the loop can still wind up, and an
+input that returns from there within a microsecond drives the output above
+1.3 V, up to 1.48 V in the sign-off run named below (the row dropexit_peak,
+which is open). With EN low the input draws only leakage,
 mostly the pass device's, which the output pull-down sinks. The rows below
 give it at every corner.
 

@@ -166,8 +166,10 @@ row listed in signoff/pending, and SIGNOFF PASS for the drawn core.
 
 CI runs `.ci/run`, which installs make, Tcl and tcllib from Debian, checks that ngspice, signoff,
 Magic, Netgen, KLayout, Icarus Verilog and the sky130A kit are present, and runs `make test`.
-In a clean clone of commit cf220a1 on 8 cores with an empty HOME, `make test` took 116 s, of
-which the regulator's specification rows took 53 s and its planted faults 28 s.
+In a clean clone of commit d318245 on 8 cores with an empty HOME, `.ci/run` took 1390 s, of
+which the regulator's specification rows took 828 s and its planted faults 478 s. The
+transient benches and the larger extracted core made it twelve times longer than before the
+supply detector was added, and it is near the 30 minutes that CI aims at.
 
 ## Ports
 
