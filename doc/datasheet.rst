@@ -1138,7 +1138,8 @@ Layout
 
 The core (bias, soft-start, supply detector, hold, enable buffer, slew paths,
 both stages, Cm1, Rm1 and Cm2) is drawn by layout/core.tcl with the kit's
-device generators and covers 23,791 um2 (158.5 by 150.1 um). It is clean in Magic's full DRC rules and in the
+device generators and covers 23,791 um2 (158.5 by 150.1 um) in the sign-off
+run of commit c5b6b7f. It is clean in Magic's full DRC rules and in the
 kit's KLayout deck, and matches its schematic in LVS. The input pair is drawn
 in common-centroid rows with dummies in a well tied to its tail. The pass
 device and the divider are not drawn: they stay schematic in every run.

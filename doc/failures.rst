@@ -231,6 +231,13 @@ Slope paths ringing
    pass device at 10 mA, and the 0.1 to 10 mA step fell by up to 2.4 V. Each
    path's current into the pass gate is now capped, 15 uA down and 5 uA up.
 
+Undershoot path fired by a line step
+   A dead zone of 1.5 times the sense current put the undershoot path's trigger
+   near 0.3 V/us, and the full-range load step gained 40 to 70 mV at ss_hot.
+   The output's fall on the 1.95 to 1.5 V line step then fired the path at
+   ss_cold, and the output rang down to 0.54 V. The dead zone is back at 2.5
+   times, with the trigger near 0.6 V/us.
+
 Model
 -----
 

@@ -121,7 +121,7 @@ current misses the 15 uA stretch goal, which gates nothing.
 
 layout/core.tcl draws the core with the kit's device generators and wires it by coordinates in
 metal1 to metal4: risers in metal2, tracks in metal3 in the channels between the device rows, and
-trunks in metal4 between the channels. It covers 23,791 um2 (158.5 by 150.1 um). The supply
+trunks in metal4 between the channels. It covers 23,791 um2 (158.5 by 150.1 um) in the sign-off run of commit c5b6b7f. The supply
 detector's divider lies across the top, over a row that holds its comparator and the slew paths.
 The input pair is two rows of eight fingers, ABBA over BAAB with a dummy at each end, in one well tied to the tail.
 The mirror and the boost sources are interdigitated in the same pattern, the unit sources share
