@@ -101,12 +101,22 @@ Operating conditions
    * - EN
      - tied high, or a logic level of at most VIN; the rise of EN is a
        power-up with VIN present
+   * - EN low and high
+     - at most 0.4 V and at least 0.8 V. The threshold lies between 0.50 V
+       (ff_hot, VIN of 1.5 V) and 0.72 V (ss_cold, 1.95 V), from ngspice
+       runs of the schematic with EN ramped over 200 us at the five corners
+       and both ends of the input range
 
 Undervoltage and power-down
 ---------------------------
 
-The output is turned off while the input is below 17/8 of VREF (1.275 V), with
-no hysteresis, and also while EN is low. A loop left in dropout winds its pass
+The output is turned off while the input is below 17/8 of VREF (1.275 V on a
+rising input, about 1.235 V on a falling one), and also while EN is low. The
+40 mV of hysteresis is twice the ripple of a typical buck converter at the
+input, and the row detect_toggles holds ok to one change each way on a slow
+crossing with 20 mV of ripple. After a dip of any depth the start-up latch
+re-arms once the bias current is gone, so the output restarts whatever level
+the input stopped at (the row dipsweep_settle, dips of 0 to 1.2 V). A loop left in dropout winds its pass
 gate to VSS and cannot release it before the output follows an input that
 returns within a microsecond, so the output is held off instead and restarts
 through the soft-start from the level it has decayed to. Logic on the rail

@@ -391,7 +391,7 @@ Review of the transient parts as built
 
 The parts above were built in a form that differs from the plan: the detector
 holds the output off in every dip below its trip, rather than letting the loop
-track the input in dropout, and it has no hysteresis. One reviewer who saw only
+track the input in dropout, and it had no hysteresis then. One reviewer who saw only
 the specification, the plan and a description of the built parts worked the
 cases below. The figures of the reviewer's cases come from hand estimates and
 single-device ngspice runs of the kit, and those in the last two columns from
@@ -441,18 +441,22 @@ the run named above.
      - The 1 us soft-start rises at up to 1.16 V/us, above the overshoot
        path's trigger, so the path acts during every start.
      - moderate
-     - Open. No start overshoots at any corner.
+     - Kept as intended, and said so beside the overshoot path. The path
+       only slows the pass gate's fall during a start, and no start
+       overshoots at any corner.
      - startup_peak, restart_peak, enable_peak.
    * - T6
      - Without hysteresis, an input resting within a source drop of the trip
        cycles the rail, and buck ripple reaches the comparator through the
        speed-up capacitor.
      - moderate
-     - Open. The hysteresis switch was removed because the operating points
+     - The first hysteresis switch was removed because the operating points
        of the loop, loop-fit and model decks failed to converge with it at
-       ss_cold. Restoring it needs those decks to take their operating point
-       in another way.
-     - doc/failures.rst.
+       ss_cold. The detector now has about 40 mV of hysteresis from half a
+       unit under its divider, and those decks converge with it. With 20 mV
+       of ripple at 1 MHz on a slow crossing, ok changes once each way at
+       every corner (32 times at ss_cold without the hysteresis).
+     - detect_toggles.
    * - T7
      - The NMOS that ties rs to fb cannot pass levels near 0.6 V, so after a
        short shallow dip rs may stay at 0.6 V.
@@ -468,3 +472,45 @@ the run named above.
      - Stated in the datasheet at every corner. A longer pass device is
        judged for the 50 mA version.
      - enable_off_corners (reported).
+
+Review of the first transient parts
+-----------------------------------
+
+A second reviewer ran short decks on the extracted core of the first
+transient parts, with a 0.5 Ohm source and EN tied to VIN, at the corners
+named. The figures of the cases come from those decks, and those of the fixes
+from the run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_cold with a 1.5 V input, dips to 0.4 to 0.7 V for 3 us left the
+       output at 0 V. The lvt diode drained the latch's delay node only to
+       VIN plus its threshold, and on the input's return sten's pull-up lost
+       to the weak pull-down, so the bias stayed in its zero-current state.
+       Every brownout case started from 1.8 V, where this does not occur.
+     - serious
+     - Four 16 um nfets in series, gates at VIN, drain the delay node once
+       the bias current is gone, and two unit copies of the bias current
+       outrun them while it runs. The dips now start from 1.5, 1.8 and
+       1.95 V, and a sweep of the dip's depth from 0 to 1.2 V was added.
+     - dipsweep_settle, with the planted re-arm fault; brownout and
+       dropexit rows.
+   * - B2
+     - Input 1.5 to 1.6 V and back with 100 ns edges, 0.1 mA, 10 pF: 1.034 V
+       lowest and 1.281 V peak at ss_cold. The slew paths were not the
+       cause.
+     - serious
+     - The 0.1 V steps with 100 ns edges were added to the linestep bench.
+       Capacitance from VIN to v2 and to vbp was tried and did not help,
+       because M5 through Cm1 holds v2 at about 1/gm5 above the inner loop's
+       crossing, and vbp already follows VIN. Open, with three recorded
+       attempts.
+     - linestep_peak (met) and linestep_low (open).

@@ -215,8 +215,24 @@ Hysteresis against the operating point
    hysteresis. With it, the operating point of the decks that hold many copies
    of the regulator (loop, loop fit and model) failed to converge at ss_cold
    and fell back to a transient one, which left their 1 F holds uncharged and
-   their figures wrong. The switch has been removed, and the detector has a
-   single threshold.
+   their figures wrong. The switch was removed for a while, and an input
+   resting at the trip with 20 mV of ripple then changed ok 32 times at
+   ss_cold. The detector now has half a unit under the divider, shorted while
+   ok is low, for about 40 mV of hysteresis. With the smaller step, the loop,
+   loop-fit and model decks converge at every corner with their usual
+   operating point.
+
+Output left off after a dip
+   The lvt diode on the start-up latch's delay node drained it only to about
+   VIN plus its threshold. A dip to 0.4 to 0.7 V from 1.5 V left the node near
+   0.87 V at ss_cold, and on the input's return the pull-up of sten had 0.64 V
+   of Vsg and lost to the weak pull-down. sten stayed low, the kick never
+   fired, the bias stayed in its zero-current state, and ok held the pass gate
+   off until EN was toggled. The latch now re-arms through four 16 um nfets in
+   series with their gates at VIN, which drain the node once the bias current
+   is gone, and two unit copies of the bias current outrun them while it
+   runs. Every dip depth from 0 to 1.2 V recovers at every corner, and the
+   dipsweep bench holds it.
 
 Pass gate lost to a pre-biased v1
    v1 was first clamped to a replica of M5 at about twice the stage-2 current,

@@ -28,8 +28,18 @@ xkick vbp sten kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 
 xkickon kick eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak hold-down of the delay node
 xhold delay sten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* unit copy of the bias current
-xcharge delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two unit copies of the bias current
+xcharge1 delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcharge2 delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* re-arm
+* four long devices in series, gates at vin, drain the delay node at 0.4 to 1.6 ua from
+* 1.5 to 1.95 v once the bias current is gone, whatever the input did meanwhile. the two
+* unit copies outrun them while the bias runs, at the cost of about 1 ua of quiescent current
+xarm1 delay vin arm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm2 arm1 vin arm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm3 arm2 vin arm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm4 arm3 vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1 pf holds sten high for about 2 us after the bias runs on a 10 us ramp
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

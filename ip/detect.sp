@@ -1,7 +1,8 @@
 .subckt wacrail_detect vin vref vbp sten eni enb ok okb vss
 
 * input divider
-* 17 units of 124.5 kohm, 0.85 ua at 1.8 v. the tap meets vref at 17/8 vref, 1.275 v
+* 17 units of 124.5 kohm, 0.85 ua at 1.8 v. the tap meets vref at 17/8 vref, 1.275 v,
+* on a rising input
 xd1 vin d1 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=124
@@ -20,12 +21,19 @@ xd15 d14 d15 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd16 d15 d16 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd17 d16 foot vss sky130_fd_pr__res_high_po_0p35 l=124
 
+* hysteresis
+* half a unit under the divider while ok is high moves the falling trip to 17.5/8.5 vref,
+* 1.235 v, 40 mv under the rising one: twice the ripple of a buck at the input
+xdh foot foot2 vss sky130_fd_pr__res_high_po_0p35 l=62
+* shorts the half unit while ok is low. 1 um keeps it under 1 % of the half unit
+xhys foot okb foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * speed-up capacitor
 * about r_bot/r_top times the comparator's gate, so the tap follows a fast fall of vin
 xdc vin tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * power-down
-xfoot foot eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfoot foot2 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator
 * half a unit, enough to trip within 0.15 us on a 1 v/us fall

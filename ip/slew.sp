@@ -15,6 +15,8 @@ xupd v2 dn ud vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 xupdi ud vn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=31.74 ps=63.48
 
 * overshoot path, the same turned over, with a 5 ua pull-up
+* it also fires on every start-up, where the soft-start raises the output near 1.5 v/us.
+* that is intended: it only slows the pass gate's fall there, and the start-up rows hold
 xco vout o sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xob o o vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 nf=1 ad=0.23 as=0.23 pd=2.38 ps=2.38
 xobs o vbp vin vin sky130_fd_pr__pfet_01v8 w=1.6 l=2 nf=1 ad=0.46 as=0.46 pd=3.38 ps=3.38

@@ -110,6 +110,10 @@ dev pulldown sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 viagb 100} 110.6 $ny
 dev tracking sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 viagb 100} 113.6 $ny
 dev refswitch sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100} 117.4 $ny
 
+# re-arm stack: four fingers in series, the delay node on column 0 and vss on column 4.
+# It sits low in channel 1, over the start-up devices, where only risers cross.
+dev arm sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 viagb 100} 36.8 13.8
+
 # input pair: two rows, ABBA over BAAB, a dummy at each end, one well at the tail
 dev pa sky130_fd_pr__pfet_01v8_lvt {w 6 l 2 nf 10 viagt 100} 82.0 29.5
 dev pb sky130_fd_pr__pfet_01v8_lvt {w 6 l 2 nf 10 viagt 100} 82.0 41.5 upsidedown
@@ -129,8 +133,8 @@ dev gatehold sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 viagt 100} 105.5 29.5
 # mirror boost, ABBA with dummies
 dev boost sky130_fd_pr__pfet_01v8 {w 8 l 4 nf 10 viagt 100} 82.0 63.0
 
-# unit sources: dummy, diode, charge, five tail units, twelve M6 units, dummy
-dev pu sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 42 viagt 100} 62.0 79.5
+# unit sources: dummy, diode, two charge units, five tail units, twelve M6 units, dummy
+dev pu sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 44 viagt 100} 64.29 79.5
 
 # upper row: the slew paths, then the supply detector, which goes on past the soft-start
 # resistor. Gates face the channel above, and separate wells keep 1.4 um apart.
@@ -160,6 +164,7 @@ foreach {name type params} {
     invn nfet_01v8 {w 0.42 l 0.15 nf 1}
     invp pfet_01v8 {w 1 l 0.15 nf 1}
     foot nfet_01v8 {w 1 l 0.5 nf 1}
+    hys nfet_01v8 {w 1 l 0.5 nf 1}
 } {
     set width [expr {[dict get $params nf]*([dict get $params l] + 0.29) + 1.67}]
     if {$kind ne ""} {
@@ -255,6 +260,8 @@ dev rm sky130_fd_pr__res_high_po_1p41 {l 30 nx 3 viagb 100 viagt 100} 118.0 28.0
 dev rss sky130_fd_pr__res_high_po_0p35 {l 124 nx 8 viagb 100 viagt 100} 127.0 68.0
 # the detector's strips lie across the top, strip 0 uppermost
 dev rdet sky130_fd_pr__res_high_po_0p35 {l 124 nx 19 viagb 100 viagt 100} 66.5 142.0 clockwise
+# the half unit under strip 18, over channel 4 and clear of the soft-start resistor's top
+dev rdh sky130_fd_pr__res_high_po_0p35 {l 62 nx 3 viagb 100 viagt 100} 88.9 131.4 clockwise
 
 # capacitors
 dev cm2a sky130_fd_pr__cap_mim_m3_1 {w 22.6 l 22.6} 146.0 15.0
@@ -346,7 +353,7 @@ proc t2 {net} {expr {46.5 + 0.8*[lsearch {fb rs v1 x vbp} $net]}}
 proc t3 {net} {expr {69.0 + 0.8*[lsearch {vin tail v2 vbp delay} $net]}}
 proc t4 {net} {
     expr {125.0 + 0.8*[dict get {od 0 ud 0 u 0 dtail 0 mirror 0 low 0 vref 1 okb 1
-        o 2 good 2 ok 2 tap 3 v2 4 sten 4 vn 5 eni 5 vbp 6 enb 6 vin 7 foot 8} $net]}
+        o 2 good 2 ok 2 tap 3 v2 4 sten 4 vn 5 eni 5 vbp 6 enb 6 vin 7 foot 8 foot2 9} $net]}
 }
 
 # metal4 trunks between the channels, and those that rise from channel 1 to channel 4
@@ -358,15 +365,17 @@ set upper_x(vref) [col refswitch 0]
 # substrate: the vss rails, every nmos and resistor ring, a trunk up the left edge
 set yrail 115.6
 rect m1 0.3 0.3 158.5 1.5
-rect m1 0.3 [expr {$yrail - 0.4}] 150.0 [expr {$yrail + 0.4}]
+rect m1 0.3 [expr {$yrail - 0.4}] 152.0 [expr {$yrail + 0.4}]
 foreach name {offn offd kickon nb kick ndown hold clamp inn bufn mir m7 m5 v1clamp pulldown tracking refswitch} {
     set x [dict get $devices $name x]
     rect m1 [expr {$x - 0.25}] 0.9 [expr {$x + 0.25}] [ring $name -1]
 }
-foreach name {omirror updi upd uds ubs cmirror gainn nor1 nor2 nor3 invn foot} {
+foreach name {omirror updi upd uds ubs cmirror gainn nor1 nor2 nor3 invn foot hys} {
     set x [dict get $devices $name x]
     rect m1 [expr {$x - 0.25}] $yrail [expr {$x + 0.25}] [ring $name -1]
 }
+# the re-arm ring, down between nb and kick
+rect m1 21.55 0.9 22.05 [ring arm -1]
 foreach {name dx} {rm 2.5 rss 0.0} {
     set x [expr {[dict get $devices $name x] + $dx}]
     rect m1 [expr {$x - 0.25}] 0.9 [expr {$x + 0.25}] [res_ring $name -1]
@@ -414,6 +423,13 @@ drop [gate hold 1] [strip hold 1] [t1 sten]
 tocol clamp 0 [t1 vin]
 tocol clamp 1 [t1 delay]
 drop [gate clamp 1] [strip clamp 1] [t1 delay]
+
+# re-arm: gates at vin, rising beside the clamp's vin riser
+set xarm [expr {[col clamp 0] - 1.3}]
+tocol arm 0 [t1 delay]
+toring arm 4 -1
+bar arm 1 1 4
+drop $xarm [strip arm 1] [t1 vin]
 
 # enable: en to enb, enb to eni
 toring inn 0 -1
@@ -534,15 +550,15 @@ drop [gate boost 2] [strip boost -1] [t2 vbp]
 drop [col boost 0] [ring boost 1] [t3 vin]
 
 # unit sources, two fingers a unit, drains on the odd columns
-for {set k 0} {$k <= 42} {incr k 2} {toring pu $k 1}
+for {set k 0} {$k <= 44} {incr k 2} {toring pu $k 1}
 toring pu 1 1
-toring pu 41 1
-foreach i {1 2 41 42} {tie pu 1 $i}
+toring pu 43 1
+foreach i {1 2 43 44} {tie pu 1 $i}
 tocol pu 3 [t3 vbp]
-tocol pu 5 [t3 delay]
-foreach k {7 9 11 13 15} {tocol pu $k [t3 tail]}
-for {set k 17} {$k <= 39} {incr k 2} {tocol pu $k [t3 v2]}
-bar pu -1 3 40
+foreach k {5 7} {tocol pu $k [t3 delay]}
+foreach k {9 11 13 15 17} {tocol pu $k [t3 tail]}
+for {set k 19} {$k <= 41} {incr k 2} {tocol pu $k [t3 v2]}
+bar pu -1 3 42
 drop [gate pu 3] [strip pu -1] [t3 vbp]
 
 # vin from the pull-up's well to the unit row's ring, and along the ring tops beside it
@@ -650,7 +666,7 @@ gate_drop invp 1 1 -0.9 [t4 ok]
 pad invp -1
 
 # detector divider: vin at the left end of strip 1, the tap between strips 9 and 10 and
-# the foot at the right end of strip 17; then the foot switch
+# the foot at the right end of strip 17
 dummy rdet 0
 dummy rdet 18
 for {set i 1} {$i < 17} {incr i} {
@@ -666,8 +682,23 @@ lassign [strip_point rdet 10 1] x y10
 drop $xtap [expr {($y9 + $y10)/2.0}] [t4 tap]
 lassign [strip_point rdet 17 1] x y
 drop $xfoot $y [t4 foot]
+
+# hysteresis: the half unit from foot at its right end to foot2 at its left, then its
+# switch. The half unit's ring reaches vss through the soft-start resistor's ring top.
+dummy rdh 0
+dummy rdh 2
+lassign [strip_point rdh 1 1] xhalf y
+drop $xhalf $y [t4 foot]
+lassign [strip_point rdh 1 -1] xfoot2 y
+drop $xfoot2 $y [t4 foot2]
+rect m1 [res_ring rdh 1] [expr {[res_ring rss 1] - 0.2}] [strip_x rss 0] [expr {[res_ring rss 1] + 0.2}]
+tocol hys 0 [t4 foot2]
+tocol hys 1 [t4 foot]
+gate_drop hys 1 1 -0.9 [t4 okb]
+
+# foot switch
 toring foot 0 -1
-tocol foot 1 [t4 foot]
+tocol foot 1 [t4 foot2]
 gate_drop foot 1 1 -0.9 [t4 eni]
 
 # channel tracks, each from its leftmost riser to its trunk or rightmost riser
@@ -676,8 +707,8 @@ track [t1 v1] [col mir 4] $trunk_x(v1)
 track [t1 v2] [col m5 1] $trunk_x(v2)
 track [t1 vout] [col m7 1] $trunk_x(vout)
 track [t1 sten] [gate kick 1] $upper_x(sten)
-track [t1 delay] [col offd 1] [col clamp 1]
-track [t1 vin] [col clamp 0] $trunk_x(vin)
+track [t1 delay] [col arm 0] [col clamp 1]
+track [t1 vin] $xarm $trunk_x(vin)
 track [t1 rs] [gate pa 5] [col tracking 0]
 track [t1 fb] [gate pa 2] [col tracking 1]
 track [t1 vn] [col offn 1] $upper_x(vn)
@@ -699,8 +730,8 @@ track [t2 v1] [col boost 4] $trunk_x(v1)
 track [t2 x] [col boost 2] $trunk_x(x)
 track [t2 vbp] $trunk_x(vbp) [gate boost 2]
 track [t3 vin] [col boost 0] $trunk_x(vin)
-track [t3 tail] [col pu 7] $trunk_x(tail)
-track [t3 v2] [col pu 17] $trunk_x(v2)
+track [t3 tail] [col pu 9] $trunk_x(tail)
+track [t3 v2] [col pu 19] $trunk_x(v2)
 track [t3 vbp] [gate pu 3] $trunk_x(vbp)
 track [t3 delay] [col pu 5] $trunk_x(delay)
 
@@ -715,9 +746,10 @@ track [t4 u] [gate umirror 1] [col ubs 0] $plate_x(u)
 track [t4 dtail] [col ctail 0] [col cpair 0]
 track [t4 mirror] [col cpair 4] [gate cmirror 1]
 track [t4 low] [col gainn 0] $xlow [expr {[gate nor1 1] - 0.9}]
-track [t4 foot] $xfoot [col foot 1]
+track [t4 foot] $xhalf $xfoot [col hys 1]
+track [t4 foot2] $xfoot2 [col foot 1] [col hys 0]
 track [t4 vref] [gate cpair 2] $upper_x(vref)
-track [t4 okb] $upper_x(okb) [col invp 0]
+track [t4 okb] $upper_x(okb) [col invp 0] [expr {[gate hys 1] - 0.9}]
 track [t4 good] [col cpair 2] [gate gainn 1]
 track [t4 ok] [col norp 3] $upper_x(ok) [expr {[gate invp 1] - 0.9}]
 track [t4 tap] [gate cpair 5] $xtap
