@@ -34,6 +34,11 @@ iinjb 0 cm dc 0 ac 0
 rloadb voutb 0 {1.2/iload}
 cloadb voutb 0 {cload}
 
+* more newton steps for the operating point
+* gmin and source stepping pass the detector's hysteresis and the start-up latch through
+* more than one state, and at ss_hot they ended with the bias at half its current
+.options itl1=5000
+
 .control
 set num_threads=1
 set wr_singlescale

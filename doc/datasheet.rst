@@ -124,7 +124,7 @@ therefore loses its supply in any dip below that level. Between the trip and
 the input at which the loop leaves dropout at 10 mA (about 1.41 V at ss_cold,
 by a hand estimate of the design review) the loop can still wind up, and an
 input that returns from there within a microsecond drives the output above
-1.3 V, up to 1.48 V in the sign-off run named below (the row dropexit_peak,
+1.3 V, up to 1.53 V in the sign-off run named below (the row dropexit_peak,
 which is open). With EN low the input draws only leakage,
 mostly the pass device's, which the output pull-down sinks. The rows below
 give it at every corner.

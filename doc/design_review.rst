@@ -453,7 +453,9 @@ the run named above.
      - The first hysteresis switch was removed because the operating points
        of the loop, loop-fit and model decks failed to converge with it at
        ss_cold. The detector now has about 40 mV of hysteresis from half a
-       unit under its divider, and those decks converge with it. With 20 mV
+       unit under its divider, and the loop deck takes more Newton steps for
+       its operating point, which then converges without the transient
+       fallback. With 20 mV
        of ripple at 1 MHz on a slow crossing, ok changes once each way at
        every corner (32 times at ss_cold without the hysteresis).
      - detect_toggles.

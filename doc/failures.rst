@@ -218,9 +218,12 @@ Hysteresis against the operating point
    their figures wrong. The switch was removed for a while, and an input
    resting at the trip with 20 mV of ripple then changed ok 32 times at
    ss_cold. The detector now has half a unit under the divider, shorted while
-   ok is low, for about 40 mV of hysteresis. With the smaller step, the loop,
-   loop-fit and model decks converge at every corner with their usual
-   operating point.
+   ok is low, for about 40 mV of hysteresis. With it the loop deck's operating
+   point again fell back to a transient one at ss_hot, with the core extracted,
+   and once landed with the bias at half its current. The loop deck now allows
+   5000 Newton steps before gmin stepping, and its operating point converges
+   directly at every corner and load. The loop-fit and model decks converge
+   without it.
 
 Output left off after a dip
    The lvt diode on the start-up latch's delay node drained it only to about

@@ -177,7 +177,7 @@ supply detector was added, and it is near the 30 minutes that CI aims at.
 |---|---|---|
 | VIN | supply | 1.5 to 1.95 V input, source of the pass device and of every bias current |
 | VREF | input | 0.6 V reference into the soft-start filter, no DC current |
-| EN | input | enable, high above 1.2 V and low below 0.4 V, from a logic supply of at most VIN; low turns the regulator off and pulls VOUT to VSS |
+| EN | input | enable, high above 0.8 V and low below 0.4 V, from a logic supply of at most VIN; low turns the regulator off and pulls VOUT to VSS |
 | VOUT | output | 1.2 V, 0.1 to 10 mA, 10 to 100 pF |
 | VSS | ground | one ground for every block |
 
