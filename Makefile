@@ -20,18 +20,31 @@ model:
 	iverilog -g2012 -o build/model/wacrail_tb.vvp model/wacrail.sv model/wacrail_tb.sv
 	vvp -n build/model/wacrail_tb.vvp
 
-# the drawn core, from a clean folder so that no stale cell is read back
+# the drawn leaves and the macro with its abstract, from a clean folder so that no stale
+# cell is read back
 PDK_ROOT ?= /opt/pdk
-layout:
-	@rm -rf build/gds; mkdir -p build/gds
-	@cd build/gds && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1
-	@test -s build/gds/wacrail_core.gds || { tail -n 20 build/gds/magic.log; echo "layout: no GDS written"; exit 1; }
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := core:wacrail_core pass:wacrail_pass divider:wacrail_div wacrail:wacrail
 
-# doc/core.png from the drawn core; needs the kit's Python with the klayout module
+layout:
+	@rm -rf build/gds build/lef; mkdir -p build/gds build/lef
+	@for pair in $(LAYOUTS); do \
+	  script=$${pair%%:*}; cell=$${pair##*:}; \
+	  ( cd build/gds && $(MAGIC) ../../layout/$$script.tcl > $$script.log 2>&1 ); \
+	  test -s build/gds/$$cell.gds || \
+	    { tail -n 20 build/gds/$$script.log; echo "layout: no GDS written for $$cell"; exit 1; }; \
+	done
+	@test -s build/lef/wacrail.lef || { tail -n 20 build/gds/wacrail.log; echo "layout: no LEF written"; exit 1; }
+
+# doc/core.png and doc/wacrail.png from the drawn core and macro; needs the kit's Python
+# with the klayout module
 PYTHON_EXE ?= python3
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- layout ip || echo ", with changes")
 picture: layout
-	$(PYTHON_EXE) scripts/core_picture.py build/gds/wacrail_core.gds doc/core.png
+	$(PYTHON_EXE) scripts/layout_picture.py build/gds/wacrail_core.gds doc/core.png \
+	  "wacrail_core, make picture on commit $(COMMIT)"
+	$(PYTHON_EXE) scripts/layout_picture.py build/gds/wacrail.gds doc/wacrail.png \
+	  "wacrail, make picture on commit $(COMMIT)"
 
 test: check layout
 	@mkdir -p build; status=0; \
@@ -89,7 +102,8 @@ crossings:
 	    { echo "$$corner: a run did not finish"; status=1; }; \
 	done; \
 	grep -h '^row' build/crossings/*.log | grep -v '^row function_tt' | sort; \
-	exit $$status
+	test $$status = 0 || exit 1; \
+	tclsh scripts/crossings.tcl doc/crossings.rst build/crossings $(CROSSINGS)
 
 # The datasheet's plots and tables come from the whole sign-off run of the
 # checked-out commit, and the load line from its own runs of the regulate bench.
@@ -98,7 +112,7 @@ DATASHEET_PLOTS := loop loadstep startup psr loadreg model
 
 datasheet: layout
 	@rm -rf build/datasheet; mkdir -p build/datasheet; \
-	for config in wacrail wacrail_core; do \
+	for config in wacrail wacrail_core wacrail_pass wacrail_div wacrail_macro; do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml > build/datasheet/signoff-$$config.log 2>&1; \
 	  tail -n 1 build/datasheet/signoff-$$config.log | grep -Eq 'SIGNOFF (PASS|OPEN)' || \
@@ -110,7 +124,8 @@ datasheet: layout
 	$$sim > build/datasheet/loadreg.log 2>&1 || \
 	  { tail -n 20 build/datasheet/loadreg.log; echo "datasheet: the regulate runs failed"; exit 1; }
 	tclsh scripts/datasheet.tcl plots build/signoff/wacrail build/datasheet/loadreg build/datasheet/plot
-	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst build/signoff/wacrail build/signoff/wacrail_core
+	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst build/signoff/wacrail build/signoff/wacrail_core \
+	  build/signoff/wacrail_pass build/signoff/wacrail_div build/signoff/wacrail_macro build/lef/wacrail.lef
 	@for plot in $(DATASHEET_PLOTS); do \
 	  rm -f build/datasheet/plot/$$plot.png; \
 	  gnuplot -e "dir = 'build/datasheet/plot'" doc/plots/$$plot.gp 2> build/datasheet/plot/$$plot.err; \

@@ -378,8 +378,13 @@ Review of the plan for the transient parts and power-down
    * - P4
      - Resistance between the divider's tap and VOUT costs dropout margin.
      - moderate
-     - Not built yet: it belongs to the whole macro, which is not drawn.
-     - The macro's configuration, when drawn.
+     - The drawn macro senses VOUT at its pin through a strap of the
+       divider's own, so the output strap lies inside the loop. Where the
+       sense strap lands on VOUT is invisible to LVS; it was read from the
+       layout and is shown in the datasheet's picture of the macro. The
+       straps' resistance, estimated from their geometry at 0.21 Ohm, did
+       not move the dropout row.
+     - macro_function, with the macro's LVS and LEF check; the datasheet.
    * - P5
      - The 50 mA version on today's core keeps too little inner margin.
      - moderate

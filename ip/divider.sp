@@ -14,9 +14,4 @@ xr2b n4 n5 vss sky130_fd_pr__res_high_po_0p69 l=81
 xr2c n5 n6 vss sky130_fd_pr__res_high_po_0p69 l=81
 xr2d n6 vss vss sky130_fd_pr__res_high_po_0p69 l=81
 
-* wire loads
-* the output wire sits here because the divider is the leaf that has vss
-cwf fb vss 10f
-cwo vout vss 100f
-
 .ends wacrail_div

@@ -257,10 +257,67 @@ proc datasheet::commit {} {
 # when build/gds holds no layout, and says so only in its last line.
 proc datasheet::check_extracted {out} {
     set netlists [file join $out netlists]
-    if {![file isfile [file join $netlists wacrail_core.spice]] ||
-            [file exists [file join $netlists wacrail_core.schematic.spice]]} {
-        error "datasheet: $out did not simulate the extracted core"
+    foreach leaf {wacrail_core wacrail_pass wacrail_div} {
+        if {![file isfile [file join $netlists $leaf.spice]] ||
+                [file exists [file join $netlists $leaf.schematic.spice]]} {
+            error "datasheet: $out did not simulate the extracted $leaf"
+        }
     }
+}
+
+# size and pins of the macro from its LEF, and the drawn area of each block from its
+# sign-off run's report
+proc datasheet::lef_macro {path} {
+    set width ""
+    set pins {}
+    set pin ""
+    foreach line [split [read_text $path] \n] {
+        set words [string map {";" ""} [string trim $line]]
+        switch -- [lindex $words 0] {
+            SIZE {
+                set width [number [lindex $words 1] "$path: SIZE"]
+                set height [number [lindex $words 3] "$path: SIZE"]
+            }
+            PIN {set pin [lindex $words 1]}
+            DIRECTION {if {$pin ne ""} {dict set pins $pin direction [string tolower [lindex $words 1]]}}
+            LAYER {if {$pin ne ""} {dict set pins $pin layer [lindex $words 1]}}
+            RECT {
+                if {$pin ne "" && ![dict exists $pins $pin rect]} {
+                    dict set pins $pin rect [numbers [lrange $words 1 4] "$path: RECT of $pin"]
+                }
+            }
+            END {if {[lindex $words 1] eq $pin} {set pin ""}}
+        }
+    }
+    if {$width eq "" || [dict size $pins] == 0} {
+        error "datasheet: $path holds no SIZE or no PIN"
+    }
+    list $width $height $pins
+}
+
+proc datasheet::area {out cell} {
+    package require json
+    set report [::json::json2dict [read_text [file join $out report.json]]]
+    set key $cell.area_um2
+    if {![dict exists $report figures $key]} {
+        error "datasheet: [file join $out report.json] holds no $key"
+    }
+    dict get $report figures $key
+}
+
+proc datasheet::layout_tables {lef runs} {
+    lassign [lef_macro $lef] width height pins
+    set blocks [list {Block Area}]
+    foreach {cell out} $runs {
+        lappend blocks [list $cell "[format %.0f [area $out $cell]] um2"]
+    }
+    set table [list {Pin Direction Layer "Lower left" "Upper right"}]
+    dict for {pin fields} $pins {
+        lassign [dict get $fields rect] x1 y1 x2 y2
+        lappend table [list [string toupper $pin] [dict get $fields direction] [dict get $fields layer] \
+                "[format %.3f $x1], [format %.3f $y1]" "[format %.3f $x2], [format %.3f $y2]"]
+    }
+    list [format "%.3f x %.3f um" $width $height] $blocks $table
 }
 
 # Runs of one row of values.csv, in the order of the corners, then by load.
@@ -740,8 +797,8 @@ proc datasheet::spread {pairs} {
 proc datasheet::origin {name} {
     switch -- $name {
         model_vout {return "model"}
-        model_agreement - model_startup {return "model, extracted core"}
-        default {return "extracted core"}
+        model_agreement - model_startup {return "model, extracted leaves"}
+        default {return "extracted leaves"}
     }
 }
 
@@ -869,7 +926,7 @@ proc datasheet::replace_section {text name content {target datasheet} {markdown 
 
 proc datasheet::main {arguments} {
     set usage "usage: datasheet.tcl plots REGULATOR LOADS PLOTDIR | mismatch OUT SAMPLES PLOTDIR CORNER:VDD ...\
- | characteristics DATASHEET REGULATOR CORE | summary DATASHEET SUMMARY"
+ | characteristics DATASHEET REGULATOR CORE PASS DIVIDER MACRO LEF | summary DATASHEET SUMMARY"
     set run "signoff run signoff/wacrail.toml, bench"
     switch -- [lindex $arguments 0] {
         plots {
@@ -898,23 +955,37 @@ proc datasheet::main {arguments} {
             return 0
         }
         characteristics {
-            if {[llength $arguments] != 4} {
+            if {[llength $arguments] != 8} {
                 error $usage
             }
-            lassign $arguments -> document regulator core
+            lassign $arguments -> document regulator core pass divider macro lef
             set commit [commit]
+            set blocks [list core $core wacrail_core "Drawn core alone" pass $pass wacrail_pass \
+                "Drawn pass device alone" divider $divider wacrail_div "Drawn divider alone" \
+                macro $macro wacrail_macro "Whole macro as drawn"]
             set content "Regulator, `signoff run signoff/wacrail.toml` on commit $commit:\n\n"
-            append content [string trim [read_text [file join $regulator spec table.md]]] \n\n
-            append content "Drawn core alone, `signoff run signoff/wacrail_core.toml` on commit $commit:\n\n"
-            append content [string trim [read_text [file join $core spec table.md]]] \n
+            append content [string trim [read_text [file join $regulator spec table.md]]] \n
+            foreach {- out config title} $blocks {
+                append content "\n$title, `signoff run signoff/$config.toml` on commit $commit:\n\n"
+                append content [string trim [read_text [file join $out spec table.md]]] \n
+            }
             write_file README.md [replace_section [read_text README.md] results $content datasheet 1]
 
             set header {Characteristic Limit Least Typical Worst Greatest Unit Source Status}
             set content "Regulator, ``signoff run signoff/wacrail.toml`` on commit $commit:\n\n"
             append content [rst_list_table [linsert [characteristics $regulator] 0 $header]] \n
-            append content "Drawn core alone, ``signoff run signoff/wacrail_core.toml`` on commit $commit:\n\n"
-            append content [rst_list_table [linsert [characteristics $core] 0 $header]]
+            foreach {- out config title} $blocks {
+                append content "$title, ``signoff run signoff/$config.toml`` on commit $commit:\n\n"
+                append content [rst_list_table [linsert [characteristics $out] 0 $header]] \n
+            }
             set text [replace_section [read_text $document] characteristics $content]
+
+            lassign [layout_tables $lef [list wacrail_core $core wacrail_pass $pass wacrail_div $divider \
+                wacrail $macro]] size areas pins
+            set content "``$lef`` from ``make layout`` on commit $commit: $size.\n\n"
+            append content "Drawn areas, the sign-off runs of the same commit:\n\n" [rst_list_table $areas] \n
+            append content "Pins:\n\n" [rst_list_table $pins]
+            set text [replace_section $text layout $content]
 
             lassign [model_tables $regulator] parameters comparisons
             set content "Bench model of ``signoff run signoff/wacrail.toml`` on commit $commit, 100 pF:\n\n"

@@ -175,9 +175,19 @@ test pwl-error-missing {a deck without the source is an error} -body {
     datasheet::pwl_source $deck vin
 } -returnCodes error -match glob -result {*no single PWL source vin*}
 
-test extracted-error {a run folder without the extracted core is an error} -body {
+test extracted-error {a run folder without the extracted leaves is an error} -body {
     datasheet::check_extracted [file join $cases no_such_run]
-} -returnCodes error -match glob -result {*did not simulate the extracted core}
+} -returnCodes error -match glob -result {*did not simulate the extracted wacrail_core}
+
+# the macro's abstract
+
+test lef-1 {size, and the first rectangle, layer and direction of each pin} -body {
+    datasheet::lef_macro [file join $cases macro.lef]
+} -result {10.5 20.25 {a {direction input layer met4 rect {1.0 -2.0 2.0 -1.0}} y {direction output layer met3 rect {8.0 -2.0 9.0 -1.0}}}}
+
+test lef-error-nomacro {a file without a macro is an error} -body {
+    datasheet::lef_macro [file join $cases header_only.txt]
+} -returnCodes error -match glob -result {*holds no SIZE or no PIN}
 
 # characteristics
 
