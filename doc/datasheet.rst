@@ -139,10 +139,11 @@ as recorded in the Crossings document.
 Electrical characteristics
 --------------------------
 
-Every row below is a row of the sign-off configuration, judged on the
-extracted netlists of the three drawn leaves (the core, the pass device and
-the divider). The straps between them are judged in the whole macro's own
-configuration, which runs the main function on its extracted netlist. Least and
+Every row below is a row of the sign-off configuration, judged on the drawn
+core's extracted netlist with the pass device and the divider as schematics,
+which ``signoff`` labels "on the schematic". The pass device, the divider and
+the whole macro with its straps are judged on their extracted netlists in
+their own configurations, each with its main-function row. Least and
 greatest span every corner and condition of the row, and worst is the value
 nearest the limit. Typical is the row's value at tt, or the span of its values
 at tt where the row is taken at several loads or capacitances. The accuracy

@@ -168,6 +168,22 @@ Bias fault no longer caught
    changed nothing that a row simulated. It now patches the layout script as
    well and rebuilds the layout.
 
+Drawn leaves and macro
+----------------------
+
+Operating points with every leaf extracted
+   With the pass device and the divider extracted as well as the core, the
+   operating points of the decks that hold many copies of the regulator failed
+   to converge: the model's stage deck at ss_cold, the loop-fit deck at ss_hot
+   at 0.1 mA, and the loop deck at ss_hot from 0.1 to 1 mA. gmin stepping,
+   source stepping and the transient fallback all gave up, or the fallback
+   landed in another state. 5000 Newton steps mended the model's deck but left
+   the loop-fit deck iterating for minutes. A nodeset of the regulating state
+   (ok high, sten low) on every copy mended the loop-fit deck but not the loop
+   deck. This is open: the regulator's rows still take the pass device and the
+   divider as schematics, while each drawn leaf and the whole macro are judged
+   in their own configurations.
+
 Supply and load transients
 --------------------------
 

@@ -257,7 +257,7 @@ proc datasheet::commit {} {
 # when build/gds holds no layout, and says so only in its last line.
 proc datasheet::check_extracted {out} {
     set netlists [file join $out netlists]
-    foreach leaf {wacrail_core wacrail_pass wacrail_div} {
+    foreach leaf {wacrail_core} {
         if {![file isfile [file join $netlists $leaf.spice]] ||
                 [file exists [file join $netlists $leaf.schematic.spice]]} {
             error "datasheet: $out did not simulate the extracted $leaf"
@@ -797,8 +797,8 @@ proc datasheet::spread {pairs} {
 proc datasheet::origin {name} {
     switch -- $name {
         model_vout {return "model"}
-        model_agreement - model_startup {return "model, extracted leaves"}
-        default {return "extracted leaves"}
+        model_agreement - model_startup {return "model, extracted core"}
+        default {return "extracted core"}
     }
 }
 

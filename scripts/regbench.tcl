@@ -39,11 +39,9 @@ cload$s vout$s 0 {cload}
 }
 
 # The decks of many copies solve about twice as fast with KLU. None of them runs a
-# noise analysis, which KLU would spoil. Their operating point needs more Newton steps
-# than the default, because gmin and source stepping pass the supply detector and the
-# start-up latch through more than one state and fail with the three leaves extracted.
+# noise analysis, which KLU would spoil.
 proc regbench::solver {} {
-    return ".options klu itl1=5000\n"
+    return ".options klu\n"
 }
 
 # AC short of a node, with its current read through a 0 V source
