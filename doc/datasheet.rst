@@ -1327,7 +1327,9 @@ dropout testbench at 1.5 V and 10 mA gave the same output to 1 uV at every
 corner (1.19644 V at ss_cold, 1.19595 V at ff_hot), in ngspice runs of the
 schematic made for this estimate outside CI. The pass device's own wiring and
 contacts are extracted with their resistance in its configuration, where the
-dropout row gives 1.19642 V at ss_cold against 1.19644 V for the schematic.
+dropout row gives 1.19642 V at ss_cold with the pass device's extracted layout
+(its sign-off run of commit 9fac08f's parent, 5b51330) against 1.19644 V for
+the schematic above.
 
 .. image:: core.png
 
