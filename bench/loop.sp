@@ -19,7 +19,9 @@ vload vout load 0
 rload load 0 {1.2/iload}
 cload vout 0 {cload}
 
-* inner loop, broken in series with cm2; the outer loop is held open above 1 mHz
+* inner loop, broken in series with cm2. The outer loop is closed at DC through lhold and
+* held open above 1 uHz by chold. An inductor rather than a large resistor, because gmin
+* stepping pulls a node held through 1 gohm to ground and opens the outer loop there
 vsupb supb 0 {vdd}
 rsupb supb vinb 0.5
 rrefb refsrc vrefb 1k
@@ -27,17 +29,21 @@ renb vinb enb 100k
 xcoreb vinb vrefb enb fbhold cm v2b voutb 0 wacrail_core
 xpassb vinb v2b voutb wacrail_pass
 xdivb voutb fbdivb 0 wacrail_div
-rhold fbdivb fbhold 1g
+lhold fbdivb fbhold 1t
 chold fbhold 0 1
 vinjb cm voutb dc 0 ac 0
 iinjb 0 cm dc 0 ac 0
 rloadb voutb 0 {1.2/iload}
 cloadb voutb 0 {cload}
 
-* more newton steps for the operating point
+* more newton steps, and the regulating state as the first guess. Without the guess,
 * gmin and source stepping pass the detector's hysteresis and the start-up latch through
-* more than one state, and at ss_hot they ended with the bias at half its current
+* more than one state and failed at ss_hot, and the transient operating point that ngspice
+* then takes ends 10 us after power-up, before the output has settled
 .options itl1=5000
+.nodeset v(vout)=1.2 v(fbdiv)=0.6 v(fbcore)=0.6 v(voutb)=1.2 v(cm)=1.2 v(fbdivb)=0.6 v(fbhold)=0.6
+.nodeset v(xcore.ok)={vdd} v(xcore.okb)=0 v(xcore.sten)=0
+.nodeset v(xcoreb.ok)={vdd} v(xcoreb.okb)=0 v(xcoreb.sten)=0
 
 .control
 set num_threads=1

@@ -10,6 +10,11 @@ set iload [regbench::need SIGNOFF_ILOAD]
 set cload [regbench::need SIGNOFF_CLOAD]
 namespace import regbench::copy regbench::short regbench::drive
 
+if {[catch {regbench::seed $header $netlist $work $iload $cload} message]} {
+    puts stderr "loopfit: $message"
+    exit 1
+}
+
 set deck "wacrail loop fit\n.include $header\n.include $netlist\n"
 append deck ".param iload=$iload cload=$cload\n"
 append deck [regbench::solver]

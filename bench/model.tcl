@@ -41,6 +41,9 @@ proc preamble {title} {
 
 # stage figures: operating point, small signal and slew currents
 
+if {[catch {regbench::seed $header $netlist $work $iload $cload} message]} {
+    fail $message
+}
 set deck [preamble "wacrail model, stage figures"]
 append deck "vrefsrc refsrc 0 $vref\n"
 

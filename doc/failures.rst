@@ -2,9 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit and its testbenches were brought
-up, with its cause and the fix that is now in the design. The figures come from
-ngspice runs of the schematic made at the time, at the typical corner unless a
-corner is named. CI does not repeat them.
+up, with its cause, its fix, and the design as it now stands. The figures of a
+failure come from ngspice runs of the schematic made at the time, at the
+typical corner unless a corner is named, and CI does not repeat them. A
+current figure names its run, and a current size comes from the netlists in
+ip/.
 
 Bias and soft-start
 -------------------
@@ -12,18 +14,22 @@ Bias and soft-start
 Start signal never rose
    The first start-up latch held sten low at power-up. The drain junction of
    its PMOS coupled the latch node up with vin and nothing held it down. The
-   latch now drives sten through an inverter from a delay node whose MIM goes
-   to vss.
+   latch was changed to drive sten through an inverter from a delay node whose
+   MIM goes to vss, as it still does.
 
 Soft-start released with rs at 177 mV
    sten fell slowly through the delay capacitor, so the discharge device
    weakened while rs was still being pulled up through the filter resistor.
-   The delay now sits on an internal node and sten switches sharply.
+   The delay was moved to an internal node, so that sten switches sharply. The
+   discharge device has since been replaced by tracking (see "Second outage
+   from the start-up latch"), and rs is 25.7 mV at most when the loop is
+   released, in the sign-off run of commit 5b51330 with the core extracted.
 
 Start-up latch stuck with sten high
    The hold-down was as strong as the kick (both L = 4 um), and the beta
    multiplier settled at nine times its current with sten high. The hold-down
-   is now L = 16 um. A kick of L = 16 um never released at ss_cold.
+   was lengthened to L = 16 um and the kick kept at L = 4 um, as they are now,
+   because a kick of L = 16 um never released at ss_cold.
 
 Model bin fault at the slow corner
    nfet_01v8 at W = 0.42 um, L = 20 um stops ngspice at ss with "Pclm is not
@@ -32,9 +38,12 @@ Model bin fault at the slow corner
 Late release after an interruption at ss_cold
    After a supply interruption the delay node kept about 0.71 V behind the
    n-well junction, so sten rose late and only partly, and rs was released at
-   48 mV. An lvt diode from the delay node to vin drains it to about 0.48 V,
-   and the release is now near 10 mV. A capacitor from vin to sten and a PMOS
-   gated by vin were tried first and did not work.
+   48 mV. A capacitor from vin to sten and a PMOS gated by vin were tried
+   first and did not work. An lvt diode from the delay node to vin, which
+   drained it to about 0.48 V, brought the release near 10 mV. The diode is
+   still in place. It drains the node only to vin plus its threshold, so the
+   re-arm stack of "Output left off after a dip" now takes the node the rest
+   of the way.
 
 Bias bench drew 1 mA from the dead supply
    The unit loads had their drains at a fixed 0.9 V, which forward-biased
@@ -43,8 +52,10 @@ Bias bench drew 1 mA from the dead supply
 Soft-start with no discharge overshoots
    During bring-up the soft-start had no discharge device. With the reference
    present before the supply, rs sat at 0.6 V when the input ramped, the loop
-   started at full target and the output peaked at 1.38 V. The discharge is
-   now held by sten until well after the bias runs.
+   started at full target and the output peaked at 1.38 V. A discharge held
+   on by sten until well after the bias ran mended it. The soft-start now
+   follows fb while the supply is low instead (see "Second outage from the
+   start-up latch").
 
 Loop and stages
 ---------------
@@ -53,43 +64,53 @@ Output wire load on an undeclared node
    The pass leaf carried its output wire load to vss, which is not one of its
    ports. The floating node made the operating point fail, and ngspice fell
    back to a transient operating point with the regulator in a wrong state.
-   The output wire load now sits in the divider leaf, which has vss.
+   The wire load was moved to the divider leaf, which has vss. Since the
+   divider was drawn, its netlist holds no wire load.
 
 Inner-loop margin with the outer loop closed
    Breaking the loop at Cm2 while the outer loop stayed closed left a circuit
    that is itself unstable without Cm2. The return ratio then had
    right-half-plane poles and its phase rose with frequency, so no margin could
-   be read from it. The loop bench now holds fb at its DC level through
-   1 GOhm and 1 F while it breaks the loop at cm.
+   be read from it. The loop bench was changed to hold fb at its DC level
+   through 1 GOhm and 1 F while it breaks the loop at cm. The 1 GOhm is now a
+   1 TH inductor (see "Operating points with every leaf extracted").
 
 Divider current ten times the budget
-   The divider legs were first drawn at 23 kOhm, which drew 26 uA. Each leg is
-   now four units of 37.5 kOhm.
+   The divider legs were first drawn at 23 kOhm, which drew 26 uA. Each leg
+   became four units of about 38 kOhm, as it still is.
 
 Output spread from mismatch
    With an 8 um2 mirror, unit-sized boost sources and a 48 um2 lvt pair, the
    output sigma at tt was 9.7 mV and vout_low read 1.158 V. The lvt pair has
    an Avt of 10.9 mV um, and the mirror's offset reaches the input multiplied by
-   its gm over the pair's. The pair is now 96 um2 per device, the mirror 64 um2
-   in weak inversion and the boost sources 64 um2, and sigma is 3.8 mV.
+   its gm over the pair's. The pair went to 96 um2 per device, the mirror to
+   64 um2 in weak inversion and the boost sources to 64 um2, and sigma fell to
+   3.8 mV. The boost sources have since doubled to 128 um2 each. Over 300
+   samples of ``make mismatch`` on commit 47b4cd6, with the core extracted,
+   sigma is 4.4 mV at tt.
 
 Systematic output error after the mirror was widened
    The wide mirror put x at 0.52 V while M5 held v1 at 0.63 V. With a stage-1
    gain of only 40, the 117 mV difference appeared as 6 mV of output error. M5
-   now runs at the mirror's current density (W/L = 48), which brings v1 within
-   30 mV of x.
+   was set to the mirror's current density (W/L = 48), which brought v1 within
+   30 mV of x. M5 has since been shortened (see "Inner loop lost with a faster
+   second stage"). The output at tt is 1.1972 V, in the sign-off run of
+   commit 5b51330 with the core extracted.
 
 Inner-loop margin after M5 was widened
    The wider M5 raised gm2, so Rm1 - 1/gm2 and the inner loop's gain grew, and
-   the inner margin fell to 39 degrees at 1 mA and 10 pF. Rm1 is now 19 kOhm.
+   the inner margin fell to 39 degrees at 1 mA and 10 pF. Rm1 was raised to
+   19 kOhm. It is now 7.2 kOhm (see "Inner loop against Rm1 at two loads").
 
 Testbenches
 -----------
 
 Light-load plateau read before the soft-start settled
    The accuracy bench sampled the 0.1 mA plateau 22 us after the soft-start
-   release, about 4 mV short of its final value. The load now stays at 0.1 mA
-   until 60 us, and that plateau is sampled from 56 us.
+   release, about 4 mV short of its final value. The load was then held at
+   0.1 mA until 60 us and sampled from 56 us. Since the soft-start's time
+   constant fell to about 1 us, the deck holds 0.1 mA until 35 us and samples
+   it from 31 us.
 
 Mismatch summary read no sample
    When the datasheet generator took its log reader from the model's fit
@@ -114,15 +135,15 @@ Inner loop lost with a faster second stage
 
 Inner loop against Rm1 at two loads
    A shorter Rm1 took the inner margin at 30 pF down to 27 degrees, because
-   the loop there needs the lead of the Rm1 zero. A longer one put the loop's
-   gain above the x pole over 0 dB at 10 pF. Rm1 is 7.2 kOhm, 3.3 kOhm above
-   1/gm2 at typical.
+   the loop there needs the phase that the Rm1 zero adds. A longer one put the
+   loop's gain above the x pole over 0 dB at 10 pF. Rm1 is 7.2 kOhm, 3.3 kOhm
+   above 1/gm2 at typical.
 
 Divider pole near f_u
    The 1.41 um divider units put about 0.2 pF on fb, and with the input
    device's gate that made a pole near 17 MHz, 11 degrees at three times f_u.
-   The units are now 0.69 um wide, 224 um2 a leg, and the pole sits near
-   55 MHz.
+   The units were narrowed to 0.69 um, 224 um2 a leg, which moved the pole to
+   near 55 MHz. They are still that size.
 
 Stage-2 load out of saturation at ff_hot
    At ff_hot and 0.1 mA the pass gate sits 0.23 V under the input, and the
@@ -175,14 +196,22 @@ Operating points with every leaf extracted
    With the pass device and the divider extracted as well as the core, the
    operating points of the decks that hold many copies of the regulator failed
    to converge: the model's stage deck at ss_cold, the loop-fit deck at ss_hot
-   at 0.1 mA, and the loop deck at ss_hot from 0.1 to 1 mA. gmin stepping,
-   source stepping and the transient fallback all gave up, or the fallback
-   landed in another state. 5000 Newton steps mended the model's deck but left
-   the loop-fit deck iterating for minutes. A nodeset of the regulating state
-   (ok high, sten low) on every copy mended the loop-fit deck but not the loop
-   deck. This is open: the regulator's rows still take the pass device and the
-   divider as schematics, while each drawn leaf and the whole macro are judged
-   in their own configurations.
+   at 0.1 mA, and the loop deck at ss_hot from 0.1 to 1 mA. Newton, gmin
+   stepping and source stepping gave up, and ngspice's last resort, a transient
+   of 10 us from power-up, ended before the output and the bias had settled
+   (the loop deck read 15 uA of bias current at 0.3 mA against 31 uA
+   regulating). Two causes were found. The open copies held their loop open
+   through 1 Gohm and 1 F, and gmin stepping's conductance to ground, far
+   above 1 nS, pulled the held node to VSS and ran those copies into
+   dropout. And from a start at zero, Newton passes the detector's hysteresis
+   and the start-up latch through more than one state. 5000 Newton steps and
+   a nodeset of ok and sten mended some decks and not others. The holds are
+   now 1 TH inductors, which close the loop at DC whatever gmin is; the loop
+   deck sets its outputs, feedback nodes, ok and sten to the regulating state
+   as a first guess; and the decks of many copies first solve one closed copy
+   at the same corner and load, and set every node of every copy to its
+   voltages. A deck whose operating point falls back to the transient now
+   fails. With these, every row runs on the three extracted leaves.
 
 Supply and load transients
 --------------------------
@@ -195,8 +224,10 @@ Output above 1.3 V after every supply dip
    With the bias dead or the loop wound up in dropout, nothing held the pass
    gate while the input returned in 1 us, and the output followed the input to
    1.54 to 1.64 V at tt. A comparator of the input's divider tap against VREF
-   now holds the pass gate at VIN and clamps v1 to VSS below 1.275 V, and the
-   output never exceeds its level before the dip.
+   now holds the pass gate at VIN and clamps v1 to VSS below 1.275 V. After
+   dips below the trip the output peaks at 1.1977 V at most, in the sign-off
+   run of commit 5b51330 with the core extracted. Dips that stay above the
+   trip still wind the loop up (finding T3 of the Design review).
 
 Second outage from the start-up latch
    sten pulses high when the input returns fast, because the latch's delay node
@@ -224,7 +255,8 @@ Late trip on a fast fall
    On an input falling at 1 V/us the divider tap lagged and the comparator
    tripped as low as 1.13 V at ss_cold, close to the 1.1 V dip. A 0.2 pF
    capacitor from VIN to the tap now makes the divider follow fast edges, and
-   the trip lies at 1.27 to 1.31 V.
+   the trip then lay at 1.27 to 1.31 V. The hysteresis added later moves the
+   falling trip to 17.5/8.5 of VREF, about 1.235 V.
 
 Hysteresis against the operating point
    A switch that shorted the divider's last unit gave the detector 96 mV of
@@ -236,10 +268,12 @@ Hysteresis against the operating point
    ss_cold. The detector now has half a unit under the divider, shorted while
    ok is low, for about 40 mV of hysteresis. With it the loop deck's operating
    point again fell back to a transient one at ss_hot, with the core extracted,
-   and once landed with the bias at half its current. The loop deck now allows
-   5000 Newton steps before gmin stepping, and its operating point converges
-   directly at every corner and load. The loop-fit and model decks converge
-   without it.
+   and once landed with the bias at half its current. The loop deck was given
+   5000 Newton steps before gmin stepping, and its operating point then
+   converged directly at every corner and load, while the loop-fit and model
+   decks converged without them. That held until the pass device and the
+   divider were extracted as well (see "Operating points with every leaf
+   extracted").
 
 Output left off after a dip
    The lvt diode on the start-up latch's delay node drained it only to about
@@ -247,11 +281,12 @@ Output left off after a dip
    0.87 V at ss_cold, and on the input's return the pull-up of sten had 0.64 V
    of Vsg and lost to the weak pull-down. sten stayed low, the kick never
    fired, the bias stayed in its zero-current state, and ok held the pass gate
-   off until EN was toggled. The latch now re-arms through four 16 um nfets in
-   series with their gates at VIN, which drain the node once the bias current
-   is gone, and two unit copies of the bias current outrun them while it
-   runs. Every dip depth from 0 to 1.2 V recovers at every corner, and the
-   dipsweep bench holds it.
+   off until EN was toggled. The latch now re-arms through four nfets of
+   L = 16 um in series with their gates at VIN, which drain the node once the
+   bias current is gone, and two unit copies of the bias current outrun them
+   while it runs. Every dip depth from 0 to 1.2 V recovers at every corner,
+   and the dipsweep bench holds it. Its settling error is 0.27 % at most in
+   the sign-off run of commit 5b51330, with the core extracted.
 
 Pass gate lost to a pre-biased v1
    v1 was first clamped to a replica of M5 at about twice the stage-2 current,
@@ -277,7 +312,9 @@ Model
 -----
 
 The figures in this section come from the model bench at tt and from fits of
-the pass device's sweeps at the five corners, with the core extracted.
+the pass device's sweeps at the five corners, with the core extracted. The
+current fit errors are those of the model bench in the sign-off run of
+commit 5b51330.
 
 Load-step level read low
    The first window mean of the load-step measure divided the area under the

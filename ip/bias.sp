@@ -4,7 +4,7 @@
 * w/l = 4 keeps every unit source in weak inversion, so m6 stays saturated at ff_hot
 * with the pass gate 0.23 v under vin
 xpdiode vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* four units in parallel set the ratio k = 4
+* four units, k = 4
 xpk1 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpk2 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpk3 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -13,9 +13,9 @@ xpk4 vn vbp ksource ksource sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32
 xndiode vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnmirror vbp vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* the k = 4 side sits in its own n-well tied to ksource, so body effect does not eat the
-* delta vgs across the resistor
-* 4 x 21.6 kohm sets 1.0 ua in the unit at tt
+* bias resistor
+* 4 x 21.6 kohm, 1.0 ua in the unit at tt. the k = 4 side has an n-well of its own at
+* ksource, so that body effect does not eat the delta vgs across the resistor
 xr1 vin r1 vss sky130_fd_pr__res_high_po_0p69 l=45
 xr2 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=45
 xr3 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=45
@@ -40,6 +40,8 @@ xarm1 delay vin arm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.1
 xarm2 arm1 vin arm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm3 arm2 vin arm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm4 arm3 vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* delay capacitor
 * 1 pf holds sten high for about 2 us after the bias runs on a 10 us ramp
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -49,9 +51,9 @@ xpup sten delay vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58
 * weak pull-down, so a partly charged delay node still reads low
 xndown sten delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* when vin drops to 0 the delay node keeps about 0.7 v behind the n-well junction and would
-* read as running on the next ramp. the lvt diode drains it into vin down to about 0.5 v, so
-* sten rises again before the bias restarts.
+* delay clamp
+* drains the delay node into vin, down to about 0.5 v, because the node keeps about 0.7 v
+* behind the n-well junction when vin drops to 0 and would read as running on the next ramp.
 * lvt for the lowest threshold, l = 1 for low leakage while the latch is reset
 xclamp delay delay vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -20,11 +20,11 @@ xslew vin vbp vn vout v2 vss wacrail_slew
 xs2 vin vbp v1 x v2 vout vss wacrail_stage2
 
 * inner miller
-* 2.2 pf, set by supply rejection: beta gm1 / (w cm1) is near 37 db at 10 khz at ss_cold
+* 2.2 pf for supply rejection, beta gm1 / (w cm1) near 37 db at 10 khz at ss_cold
 xcm1a v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xcm1b v1 n1 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-* 7.2 kohm, 3.3 kohm above 1/gm2: enough lead for the inner loop at 30 pf, little enough
-* gain above the x pole for the inner loop at 10 pf
+* 7.2 kohm, 3.3 kohm above 1/gm2. a shorter one costs the inner margin at 30 pf, a longer
+* one at 10 pf
 xrm1 n1 v2 vss sky130_fd_pr__res_high_po_1p41 l=30
 
 * active feedback

@@ -1,8 +1,8 @@
 .subckt wacrail_detect vin vref vbp sten eni enb ok okb vss
 
 * input divider
-* 17 units of 124.5 kohm, 0.85 ua at 1.8 v. the tap meets vref at 17/8 vref, 1.275 v,
-* on a rising input
+* 17 units of 124.5 kohm, 0.85 ua at 1.8 v, the tap 8 units up for a rising trip at
+* 17/8 vref, 1.275 v
 xd1 vin d1 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=124
 xd3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=124
@@ -23,7 +23,7 @@ xd17 d16 foot vss sky130_fd_pr__res_high_po_0p35 l=124
 
 * hysteresis
 * half a unit under the divider while ok is high moves the falling trip to 17.5/8.5 vref,
-* 1.235 v, 40 mv under the rising one: twice the ripple of a buck at the input
+* 1.235 v. the 40 mv between them is twice the ripple of a buck at the input
 xdh foot foot2 vss sky130_fd_pr__res_high_po_0p35 l=62
 * shorts the half unit while ok is low. 1 um keeps it under 1 % of the half unit
 xhys foot okb foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,6 +58,7 @@ xp1 o1 low vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xp2 o2 sten o1 vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp3 ok enb o2 vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* okb inverter
 xip okb ok vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin okb ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

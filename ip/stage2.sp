@@ -5,7 +5,8 @@
 xm5 v2 v1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * load
-* twelve units, 12 ua: gm2 of 0.26 ms keeps the inner loop's crossing clear of the v2 pole
+* twelve units, 12 ua, for a gm2 of 0.26 ms that keeps the inner loop's crossing clear of
+* the v2 pole
 xm6a v2 vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6b v2 vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6c v2 vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

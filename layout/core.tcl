@@ -3,45 +3,16 @@ snap internal
 cellname rename (UNNAMED) wacrail_core
 load wacrail_core
 
-# drawing helpers, all in microns
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc hwire {layer y x1 x2 {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
-
-# upright puts a via1's metal1 margin above and below it instead of at its sides, so that
-# vias on neighbouring columns 0.44 um apart keep the metal1 spacing
-proc via {level x y {upright 0}} {
-    set h [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box [format %.3fum [expr {$x - $h}]] [format %.3fum [expr {$y - $h}]] \
-        [format %.3fum [expr {$x + $h}]] [format %.3fum [expr {$y + $h}]]
-    if {$upright} {
-        paint via1
-        rect m1 [expr {$x - $h}] [expr {$y - $h - 0.05}] [expr {$x + $h}] [expr {$y + $h + 0.05}]
-        rect m2 [expr {$x - $h}] [expr {$y - $h - 0.05}] [expr {$x + $h}] [expr {$y + $h + 0.05}]
-    } else {
-        sky130::via${level}_draw
-    }
-}
-
-# a metal2 riser from a metal1 terminal at (x, y1) to a metal3 track at y2
+# metal2 riser to a metal3 track
 proc drop {x y1 y2 {upright 0}} {
     via 1 $x $y1 $upright
     vwire m2 $x $y1 $y2 0.3
     via 2 $x $y2
 }
 
-# kit device centred at (x, y); flip is upsidedown, clockwise or empty
+# centred kit device
 set devices [dict create]
 proc dev {name type params x y {flip ""}} {
     global devices
@@ -60,20 +31,19 @@ proc dev {name type params x y {flip ""}} {
     dict set devices $name [dict merge $params [dict create x $x y $y flip $flip type $type]]
 }
 
-# source and drain column k of a MOS, k = 0 at the left
+# source and drain column
 proc col {name k} {
     global devices
     dict with devices $name {}
     expr {$x + ($k - $nf/2.0)*($l + 0.29)}
 }
 
-# centre of finger i's gate, i = 1 at the left
+# centre of gate i
 proc gate {name i} {
     expr {([col $name [expr {$i - 1}]] + [col $name $i])/2.0}
 }
 
-# y of a feature at a given offset beyond the diffusion's edge, on the top (side 1) or
-# the bottom (side -1) as drawn
+# y beyond the diffusion
 proc edge {name side pfet nfet} {
     global devices
     dict with devices $name {}
@@ -83,14 +53,12 @@ proc edge {name side pfet nfet} {
     expr {$y + $side*($w/2.0 + ([string match *pfet* $type] ? $pfet : $nfet))}
 }
 
-# the gate contact strip and the guard ring's metal
+# gate contacts and guard ring
 proc strip {name side} {edge $name $side 0.32 0.275}
 proc ring {name side} {edge $name $side 0.83 0.785}
 
 # placement
-# nmos row: power-down and start-up on the left, the enable inverters after the clamp, the
-# mirror, M7 and M5, then the anti-windup clamp, the output pull-down and the soft-start
-# switches
+# nmos row
 set ny 7.0
 dev offn sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100} 2.9 $ny
 dev offd sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100} 5.9 $ny
@@ -110,34 +78,36 @@ dev pulldown sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 viagb 100} 110.6 $ny
 dev tracking sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 viagb 100} 113.6 $ny
 dev refswitch sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100} 117.4 $ny
 
-# re-arm stack: four fingers in series, the delay node on column 0 and vss on column 4.
-# It sits low in channel 1, over the start-up devices, where only risers cross.
+# re-arm stack
+# it sits low in channel 1 over the start-up devices, where only risers cross
 dev arm sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 viagb 100} 36.8 13.8
 
-# input pair: two rows, ABBA over BAAB, a dummy at each end, one well at the tail
+# input pair, ABBA over BAAB
 dev pa sky130_fd_pr__pfet_01v8_lvt {w 6 l 2 nf 10 viagt 100} 82.0 29.5
 dev pb sky130_fd_pr__pfet_01v8_lvt {w 6 l 2 nf 10 viagt 100} 82.0 41.5 upsidedown
 
-# bias k = 4 side in its own well at ksource, the lvt pull-up at vin
+# k = 4 units and sten pull-up
 dev ku sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 8 viagt 100} 28.0 29.5
 dev pup sky130_fd_pr__pfet_01v8_lvt {w 2 l 1 nf 1 viagt 100} 45.0 29.5
 
-# power-down and enable pmos, ring tops level with the pull-up's, wells 1.3 um apart
+# power-down and enable pmos
+# ring tops level with the pull-up's, and wells 1.3 um apart
 dev offp sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 viagt 100} 49.0 30.0
 dev inp sky130_fd_pr__pfet_01v8 {w 0.42 l 2 nf 1 viagt 100} 53.6 30.29
 dev bufp sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 viagt 100} 58.0 30.0
 
-# pass-gate hold, over the ends of the v1 and v2 tracks
+# pass-gate hold
 dev gatehold sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 viagt 100} 105.5 29.5
 
 # mirror boost, ABBA with dummies
 dev boost sky130_fd_pr__pfet_01v8 {w 8 l 4 nf 10 viagt 100} 82.0 63.0
 
-# unit sources: dummy, diode, two charge units, five tail units, twelve M6 units, dummy
+# unit sources
+# in order a dummy, the diode, 2 charge, 5 tail and 12 M6 units, and a dummy
 dev pu sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 44 viagt 100} 64.29 79.5
 
-# upper row: the slew paths, then the supply detector, which goes on past the soft-start
-# resistor. Gates face the channel above, and separate wells keep 1.4 um apart.
+# upper row, slew paths and detector
+# the row jumps the soft-start resistor, and separate wells keep 1.4 um apart
 set yu 120.4
 set x 1.0
 set kind ""
@@ -180,7 +150,7 @@ foreach {name type params} {
 }
 
 # wiring helpers
-# a point inside the diffusion of a MOS, up to 1 um from its centre towards side
+# point in the diffusion
 proc inside {name side} {
     global devices
     dict with devices $name {}
@@ -190,7 +160,7 @@ proc inside {name side} {
     expr {$y + $side*min(1.0, max(0.0, $w/2.0 - 0.2))}
 }
 
-# m1 bar over the gate contacts of fingers i1 to i2 on one side
+# m1 bar over gates
 proc bar {name side i1 i2} {
     global devices
     set l [dict get $devices $name l]
@@ -199,19 +169,19 @@ proc bar {name side i1 i2} {
         [expr {[col $name $i2] - 0.165}] [expr {$y + 0.115}]
 }
 
-# m1 link from a gate contact to the guard ring on the same side
+# gate contact to guard ring
 proc tie {name side i} {
     set x [gate $name $i]
     rect m1 [expr {$x - 0.1}] [strip $name $side] [expr {$x + 0.1}] [ring $name $side]
 }
 
-# whether a MOS's columns are at the minimum pitch
+# columns at minimum pitch
 proc tight {name} {
     global devices
     expr {[dict get $devices $name l] < 0.2}
 }
 
-# column k of a MOS to its guard ring on one side
+# column to guard ring
 proc toring {name k side} {
     set x [col $name $k]
     set y [inside $name $side]
@@ -220,7 +190,7 @@ proc toring {name k side} {
     via 1 $x [ring $name $side]
 }
 
-# column k of a MOS to a metal3 track
+# column to metal3 track
 proc tocol {name k y} {
     global devices
     set x [col $name $k]
@@ -228,14 +198,14 @@ proc tocol {name k y} {
     drop $x [inside $name $side] $y [tight $name]
 }
 
-# column k of a pmos to its ring on top, and the ring on up to a track
+# pmos source up to track
 proc source_up {name k y} {
     toring $name $k 1
     drop [col $name $k] [ring $name 1] $y
 }
 
-# finger i's gate contact carried dx along metal1 before it rises or falls to a track,
-# where the short devices' columns leave no room for a riser between them
+# gate to track, offset dx on metal1
+# short devices leave no room for a riser between their columns
 proc gate_drop {name i side dx y} {
     set x [gate $name $i]
     set ys [strip $name $side]
@@ -243,7 +213,8 @@ proc gate_drop {name i side dx y} {
     drop [expr {$x + $dx}] $ys $y
 }
 
-# the unused gate contact of a short device, too small alone for the metal1 area rule
+# pad on an unused gate contact
+# a short device's gate contact alone breaks the metal1 area rule
 proc pad {name side} {
     set x [gate $name 1]
     set y [strip $name $side]
@@ -254,13 +225,13 @@ proc track {y args} {hwire m3 $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::m
 proc trunk {x y1 y2} {vwire m4 $x $y1 $y2 0.5}
 proc tap3 {x y} {via 3 $x $y}
 
-# resistors: end strips are dummies, tied to the substrate ring at both ends
+# resistors, a dummy strip at each end
 dev rb sky130_fd_pr__res_high_po_0p69 {l 45 nx 6 viagb 100 viagt 100} 5.0 62.0
 dev rm sky130_fd_pr__res_high_po_1p41 {l 30 nx 3 viagb 100 viagt 100} 118.0 28.0
 dev rss sky130_fd_pr__res_high_po_0p35 {l 124 nx 8 viagb 100 viagt 100} 127.0 68.0
-# the detector's strips lie across the top, strip 0 uppermost
+# detector divider across the top
 dev rdet sky130_fd_pr__res_high_po_0p35 {l 124 nx 19 viagb 100 viagt 100} 66.5 142.0 clockwise
-# the half unit under strip 18, over channel 4 and clear of the soft-start resistor's top
+# hysteresis half unit
 dev rdh sky130_fd_pr__res_high_po_0p35 {l 62 nx 3 viagb 100 viagt 100} 88.9 131.4 clockwise
 
 # capacitors
@@ -274,8 +245,7 @@ dev co sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} 70.0 94.5
 dev cu sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} 70.0 108.5
 dev cdet sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} 86.0 101.5
 
-# contact of resistor strip i at its top (1) or bottom (-1) end as generated, which a
-# clockwise turn puts at the right or the left
+# end contact of strip i, top (1) or bottom (-1) as generated
 proc strip_point {name i side} {
     global devices
     dict with devices $name {}
@@ -296,7 +266,7 @@ proc res_ring {name side} {
     expr {($flip eq "clockwise" ? $x : $y) + $side*($l/2.0 + 2.645)}
 }
 
-# m1 link between the contacts of strips i and j at one end
+# m1 link of strips i and j
 proc link {name i j side} {
     global devices
     lassign [strip_point $name $i $side] x1 y1
@@ -308,7 +278,7 @@ proc link {name i j side} {
     }
 }
 
-# a dummy strip tied to the substrate ring at both ends
+# dummy strip to substrate ring
 proc dummy {name i} {
     global devices
     foreach side {1 -1} {
@@ -322,7 +292,7 @@ proc dummy {name i} {
     }
 }
 
-# capacitor plates: top plate metal4 and bottom plate metal3 extents
+# top and bottom plate extents
 proc cap_top {name} {
     global devices
     dict with devices $name {}
@@ -334,7 +304,7 @@ proc cap_bottom {name} {
     list [expr {$x - $w/2.0 - 0.93}] [expr {$y - $l/2.0 - 0.2}] [expr {$x + $w/2.0 + 0.93}] [expr {$y + $l/2.0 + 0.2}]
 }
 
-# a stack of vias from metal1 up to metal4 at one point
+# via stack from metal1
 proc stack {x y {top 3}} {
     for {set level 1} {$level <= $top} {incr level} {
         via $level $x $y
@@ -344,9 +314,9 @@ proc stack {x y {top 3}} {
     }
 }
 
-# tracks: channel 1 over the nmos row, the channel between the pair rows,
-# channel 2 under the boost row, channel 3 under the unit sources and channel 4 over
-# the upper row, where nets whose spans do not meet share a track
+# channel tracks
+# t1 over the nmos row, tm between the pair rows, t2 under the boost row, t3 under the unit
+# sources and t4 over the upper row. nets on t4 whose spans do not meet share a track
 proc t1 {net} {expr {13.0 + 0.8*[lsearch {x v1 v2 vout sten delay vin rs fb vn vbp eni enb kick en okb ok} $net]}}
 proc tm {net} {expr {34.0 + 0.7*[lsearch {v1a xa xb v1b tail} $net]}}
 proc t2 {net} {expr {46.5 + 0.8*[lsearch {fb rs v1 x vbp} $net]}}
@@ -356,13 +326,13 @@ proc t4 {net} {
         o 2 good 2 ok 2 tap 3 v2 4 sten 4 vn 5 eni 5 vbp 6 enb 6 vin 7 foot 8 foot2 9} $net]}
 }
 
-# metal4 trunks between the channels, and those that rise from channel 1 to channel 4
+# metal4 trunks
 array set trunk_x {vbp 52.0 delay 53.0 tail 56.0 x 108.0 v1 109.0 v2 110.0 fb 111.0 rs 112.0 vin 113.0 vout 114.0
     en 66.5}
 array set upper_x {vbp 115.0 vn 116.0 sten 118.0 eni 119.0 enb 120.0 ok 121.0 okb 122.0}
 set upper_x(vref) [col refswitch 0]
 
-# substrate: the vss rails, every nmos and resistor ring, a trunk up the left edge
+# substrate and vss rails
 set yrail 115.6
 rect m1 0.3 0.3 158.5 1.5
 rect m1 0.3 [expr {$yrail - 0.4}] 152.0 [expr {$yrail + 0.4}]
@@ -374,7 +344,7 @@ foreach name {omirror updi upd uds ubs cmirror gainn nor1 nor2 nor3 invn foot hy
     set x [dict get $devices $name x]
     rect m1 [expr {$x - 0.25}] $yrail [expr {$x + 0.25}] [ring $name -1]
 }
-# the re-arm ring, down between nb and kick
+# re-arm ring
 rect m1 21.55 0.9 22.05 [ring arm -1]
 foreach {name dx} {rm 2.5 rss 0.0} {
     set x [expr {[dict get $devices $name x] + $dx}]
@@ -403,7 +373,7 @@ toring offp 0 1
 tocol offp 1 [t1 vbp]
 gate_drop offp 1 -1 -0.9 [t1 eni]
 
-# bias nmos pair: ndiode on the left column, nmirror on the right, gates at vn
+# bias nmos pair
 toring nb 1 -1
 bar nb 1 1 2
 tocol nb 0 [t1 vn]
@@ -431,7 +401,7 @@ toring arm 4 -1
 bar arm 1 1 4
 drop $xarm [strip arm 1] [t1 vin]
 
-# enable: en to enb, enb to eni
+# enable buffer
 toring inn 0 -1
 tocol inn 1 [t1 enb]
 gate_drop inn 1 1 -0.9 [t1 en]
@@ -448,7 +418,7 @@ tocol bufp 1 [t1 eni]
 gate_drop bufp 1 -1 -0.9 [t1 enb]
 pad bufp 1
 
-# mirror: M3 on columns 2 and 8 (x), M4 on 4 and 6 (v1), dummies at the ends
+# mirror, M3 and M4
 foreach k {0 1 3 5 7 9 10} {toring mir $k -1}
 tie mir -1 1
 tie mir -1 10
@@ -466,7 +436,8 @@ tocol m7 1 [t1 vout]
 bar m7 1 1 2
 drop [expr {[col m7 1] - 0.55}] [strip m7 1] [t1 x]
 
-# M5: its gate contacts alternate, so both bars meet on the left
+# M5 gain device
+# the generator alternates its gate contacts, so both bars are joined on the left
 toring m5 0 -1
 toring m5 2 -1
 toring m5 4 -1
@@ -493,7 +464,7 @@ toring pulldown 0 -1
 tocol pulldown 1 [t1 vout]
 gate_drop pulldown 1 1 -0.9 [t1 enb]
 
-# soft-start tracking (rs to fb) and reference switch (vref to r0, the foot of strip 1)
+# soft-start switches
 tocol tracking 0 [t1 rs]
 tocol tracking 1 [t1 fb]
 gate_drop tracking 1 1 -0.9 [t1 okb]
@@ -506,9 +477,8 @@ vwire m2 $x [inside refswitch -1] $yr0 0.3
 hwire m2 $yr0 $x $xr0 0.3
 via 1 $xr0 $yr0
 
-# input pair: the lower row ABBA, the upper BAAB, drawn upside down so that both rows'
-# drains face the channel between them. A is M1 (fb to v1), B is M2 (rs to x); columns
-# 2 and 8 drain one device, 4 and 6 the other, and the sources and dummies go to the ring
+# input pair
+# the upper row is drawn upside down, so that the drains of both rows face each other
 proc pair_row {name drain28 drain46 gate23 gate47 gate89} {
     foreach k {0 1 3 5 7 9 10} {toring $name $k 1}
     tie $name 1 1
@@ -532,12 +502,12 @@ foreach k {1 3 5 7} {tocol ku $k [t1 vn]}
 bar ku -1 1 8
 drop [gate ku 2] [strip ku -1] [t1 vbp]
 
-# lvt pull-up: source and well at vin, drain at sten, gate at delay
+# sten pull-up
 toring pup 0 1
 tocol pup 1 [t1 sten]
 drop [gate pup 1] [strip pup -1] [t1 delay]
 
-# boost: M8 on drains 2 and 8 (x), M9 on 4 and 6 (v1), sources and well at vin
+# mirror boost
 foreach k {0 1 3 5 7 9 10} {toring boost $k 1}
 tie boost 1 1
 tie boost 1 10
@@ -549,7 +519,7 @@ bar boost -1 2 9
 drop [gate boost 2] [strip boost -1] [t2 vbp]
 drop [col boost 0] [ring boost 1] [t3 vin]
 
-# unit sources, two fingers a unit, drains on the odd columns
+# unit sources
 for {set k 0} {$k <= 44} {incr k 2} {toring pu $k 1}
 toring pu 1 1
 toring pu 43 1
@@ -561,15 +531,15 @@ for {set k 19} {$k <= 41} {incr k 2} {tocol pu $k [t3 v2]}
 bar pu -1 3 42
 drop [gate pu 3] [strip pu -1] [t3 vbp]
 
-# vin from the pull-up's well to the unit row's ring, and along the ring tops beside it
+# vin to unit ring
 set xv [col pu 14]
 via 1 $xv [ring pup 1]
 rect m1 [expr {[col pup 1] + 0.3}] [expr {[ring pup 1] - 0.115}] [expr {[col bufp 1] + 0.9}] [expr {[ring pup 1] + 0.115}]
 vwire m2 $xv [ring pup 1] [ring pu 1] 0.3
 
-# slew paths, the overshoot side and then the undershoot side. The sense outputs up and dn
-# take metal1 under the middle device's gate and metal2 into the mirror instead of a
-# channel track, because each femtofarad on them delays the pull on the pass gate.
+# slew paths
+# up and dn go on metal1 and metal2 instead of a channel track, because each femtofarad on
+# them delays the pull on the pass gate
 proc sense_link {left middle right} {
     set y [strip $middle -1]
     set xg [expr {[col $middle 1] + 1.3}]
@@ -615,8 +585,7 @@ tocol ubs 0 [t4 u]
 toring ubs 1 -1
 drop [gate ubs 1] [strip ubs 1] [t4 vn]
 
-# detector comparator and gain stage; the lvt pair is laid out as the input pair, A at
-# vref on columns 2 and 8, B at the tap on 4 and 6
+# detector comparator and gain stage
 tocol ctail 0 [t4 dtail]
 source_up ctail 1 [t4 vin]
 drop [gate ctail 1] [strip ctail 1] [t4 vbp]
@@ -644,8 +613,7 @@ tocol gainp 0 [t4 low]
 source_up gainp 1 [t4 vin]
 drop [gate gainp 1] [strip gainp 1] [t4 vbp]
 
-# ok = not (low or sten or enb): a series stack whose outer gates rise beside its ring,
-# three nmos in parallel, then the inverter to okb
+# ok = not (low or sten or enb)
 source_up norp 0 [t4 vin]
 tocol norp 3 [t4 ok]
 set xlow [expr {[dict get $devices norp x] - 1.8}]
@@ -665,8 +633,7 @@ drop [expr {[col invp 1] + 0.545}] [ring invp 1] [t4 vin]
 gate_drop invp 1 1 -0.9 [t4 ok]
 pad invp -1
 
-# detector divider: vin at the left end of strip 1, the tap between strips 9 and 10 and
-# the foot at the right end of strip 17
+# detector divider
 dummy rdet 0
 dummy rdet 18
 for {set i 1} {$i < 17} {incr i} {
@@ -683,8 +650,8 @@ drop $xtap [expr {($y9 + $y10)/2.0}] [t4 tap]
 lassign [strip_point rdet 17 1] x y
 drop $xfoot $y [t4 foot]
 
-# hysteresis: the half unit from foot at its right end to foot2 at its left, then its
-# switch. The half unit's ring reaches vss through the soft-start resistor's ring top.
+# hysteresis half unit
+# the half unit's ring reaches vss through the top of the soft-start resistor's ring
 dummy rdh 0
 dummy rdh 2
 lassign [strip_point rdh 1 1] xhalf y
@@ -701,7 +668,7 @@ toring foot 0 -1
 tocol foot 1 [t4 foot2]
 gate_drop foot 1 1 -0.9 [t4 eni]
 
-# channel tracks, each from its leftmost riser to its trunk or rightmost riser
+# channel tracks
 track [t1 x] [col mir 2] $trunk_x(x)
 track [t1 v1] [col mir 4] $trunk_x(v1)
 track [t1 v2] [col m5 1] $trunk_x(v2)
@@ -735,8 +702,7 @@ track [t3 v2] [col pu 19] $trunk_x(v2)
 track [t3 vbp] [gate pu 3] $trunk_x(vbp)
 track [t3 delay] [col pu 5] $trunk_x(delay)
 
-# channel 4, by the same rule, with the risers from the slew and detector capacitors'
-# bottom plates
+# channel 4 tracks
 array set plate_x [list o [expr {[lindex [cap_bottom co] 0] - 1.2}] u [expr {[dict get $devices cu x] - 4.0}] \
     tap [dict get $devices cdet x]]
 track [t4 od] [col opui 1] [col opu 0]
@@ -761,7 +727,7 @@ track [t4 vbp] [gate opui 2] [gate gainp 1] $upper_x(vbp)
 track [t4 enb] $xenb $upper_x(enb) [expr {[gate nor3 1] - 0.9}]
 track [t4 vin] [col opui 0] [lindex [strip_point rdet 1 -1] 0] [expr {[col invp 1] + 0.545}]
 
-# trunks and their taps on the tracks
+# trunks and taps
 proc trunk_taps {net args} {
     global trunk_x
     set x $trunk_x($net)
@@ -790,7 +756,7 @@ foreach net [array names upper_x] {
     tap3 $x [t4 $net]
 }
 
-# bias resistor: vin at the foot of strip 1, ksource at the foot of strip 4
+# bias resistor
 dummy rb 0
 dummy rb 5
 link rb 1 2 1
@@ -808,7 +774,7 @@ hwire m3 $yk [strip_x rb 4] [col ku 0]
 vwire m2 [col ku 0] [ring ku 1] $yk 0.3
 via 2 [col ku 0] $yk
 
-# Rm1: n1 at the top of the middle strip, v2 at its foot
+# nulling resistor Rm1
 dummy rm 0
 dummy rm 2
 set yv [strip_end rm -1]
@@ -822,7 +788,7 @@ vwire m3 [strip_x rm 1] $yn $yn1
 lassign [cap_bottom cm1a] bx1
 hwire m3 $yn1 [strip_x rm 1] [expr {$bx1 + 0.5}]
 
-# soft-start resistor: r0 at the foot of strip 1, rs at the foot of strip 6
+# soft-start resistor
 dummy rss 0
 dummy rss 7
 link rss 1 2 1
@@ -837,8 +803,7 @@ vwire m3 [strip_x rss 6] $ys $yr
 hwire m3 $yr [strip_x rss 6] $trunk_x(rs)
 trunk_taps rs $yr [t1 rs]
 
-# Cm2 (top plates at x, bottom plates at cm) and Cm1 (top plates at v1, bottom plates at
-# n1): each pair's plates are joined, and its trunk reaches the lower top plate on metal3
+# Cm2 and Cm1
 proc comp_cap {lower upper net y} {
     global trunk_x
     vwire m4 145.0 [lindex [cap_top $lower] 3] [lindex [cap_top $upper] 1] 0.5
@@ -851,9 +816,9 @@ proc comp_cap {lower upper net y} {
 comp_cap cm2a cm2b x 24.0
 comp_cap cm1a cm1b v1 60.0
 
-# soft-start capacitor: top at rs from the rs trunk's end, bottom at vss. The gap between
-# the delay and soft-start bottom plates is filled whole, because a narrow bridge between
-# two large plates breaks the wide-metal3 spacing rule
+# soft-start capacitor
+# the gap to the delay capacitor's bottom plate is filled whole, because a narrow bridge
+# between two large plates breaks the wide-metal3 spacing rule
 set yrs 85.0
 trunk_taps rs $yrs [t2 rs]
 hwire m3 $yrs 58.0 $trunk_x(rs)
@@ -865,15 +830,14 @@ rect m3 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.2}] $y2
 hwire m3 101.5 0.7 [expr {[lindex [cap_bottom cd] 0] + 0.5}] 1.0
 via 3 0.7 101.5
 
-# delay capacitor: top at delay through the delay trunk
+# delay capacitor
 set yd 86.0
 set xd [expr {[dict get $devices cd x] + 5.0}]
 trunk $trunk_x(delay) [t3 delay] $yd
 hwire m4 $yd $xd $trunk_x(delay) 0.5
 vwire m4 $xd $yd [expr {[lindex [cap_top cd] 1] + 1.0}] 0.5
 
-# slew capacitors, top plates at vout from below; bottom plates at o (co, from a tab on
-# its left) and u (cu, from a tab on its top) rise to channel 4 on metal4
+# slew capacitors
 set yvout 86.0
 set x [dict get $devices co x]
 trunk_taps vout [t1 vout] $yvout
@@ -894,7 +858,7 @@ via 3 $x [expr {$y + 0.9}]
 trunk $x [expr {$y + 0.9}] [t4 u]
 tap3 $x [t4 u]
 
-# detector capacitor: top at vin from below, bottom at the tap from a tab on its top
+# detector capacitor
 set yvin 87.0
 set x $plate_x(tap)
 trunk_taps vin $yvin
@@ -907,14 +871,14 @@ via 3 $x [expr {$y + 0.9}]
 trunk $x [expr {$y + 0.9}] [t4 tap]
 tap3 $x [t4 tap]
 
-# vin: the unit row's ring joins the vin trunk
+# unit ring to vin trunk
 set yp [ring pu 1]
 set xp [col pu 42]
 stack $xp $yp 2
 hwire m3 $yp $xp $trunk_x(vin)
 trunk_taps vin $yp [t1 vin]
 
-# ports on metal at the lower edge, and the labels that the benches read
+# cell ports
 foreach net {vin fb v2 vout en} {
     trunk $trunk_x($net) 0.6 [t1 $net]
 }
@@ -938,6 +902,8 @@ foreach name {vin vref en fb cm v2 vout vss} {
     port make $index
     incr index
 }
+
+# labels that the benches read
 pin v1 metal3 [expr {$trunk_x(v1) - 2.0}] [t1 v1]
 pin x metal3 [expr {$trunk_x(x) - 2.0}] [t1 x]
 pin n1 metal3 [strip_x rm 1] 50.0

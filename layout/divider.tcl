@@ -3,38 +3,16 @@ snap internal
 cellname rename (UNNAMED) wacrail_div
 load wacrail_div
 
-# drawing helpers, all in microns
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc hwire {layer y x1 x2 {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
-
-proc via {level x y} {
-    set h [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box [format %.3fum [expr {$x - $h}]] [format %.3fum [expr {$y - $h}]] \
-        [format %.3fum [expr {$x + $h}]] [format %.3fum [expr {$y + $h}]]
-    sky130::via${level}_draw
-}
-
-# a stack of vias from metal1 up to metal3 at one point
+# via stack, metal1 to metal3
 proc stack {x y} {
     via 1 $x $y
     via 2 $x $y
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# the resistor row, turned clockwise so that its strips lie horizontally, strip 0 uppermost,
-# and centred at (x, y)
+# resistor row, strips across
 set nx 10
 set l 81
 set pitch 1.17
@@ -52,16 +30,16 @@ proc row {x y} {
     select clear
 }
 
-# the cell's outline is the row's p+ implant, which lies 43.355 um from the row's centre
-# along the strips and 6.385 um across; Magic's well reaches 0.055 um further but is not
-# written to GDS
+# cell outline
+# the cell ends at the row's p+ implant, 43.355 um from its centre along the strips and
+# 6.385 um across. Magic's well reaches 0.055 um further but is not written to GDS
 set width 86.71
 set height 12.77
 set xc [expr {$width/2.0}]
 set yc [expr {$height/2.0}]
 row $xc $yc
 
-# contact of strip i at its right (1) or left (-1) end, and the ring's metal1 at that end
+# strip contacts and ring
 proc strip_point {i side} {
     global nx l pitch xc yc
     list [expr {$xc + $side*($l/2.0 + 1.0)}] [expr {$yc - ($i - ($nx - 1)/2.0)*$pitch}]
@@ -72,23 +50,23 @@ proc res_ring {side} {
     expr {$xc + $side*($l/2.0 + 2.645)}
 }
 
-# a strip end tied to the ring on its side
+# strip end to ring
 proc tie {i side} {
     lassign [strip_point $i $side] x y
     set r [res_ring $side]
     rect m1 [expr {min($x,$r)}] [expr {$y - 0.125}] [expr {max($x,$r)}] [expr {$y + 0.125}]
 }
 
-# m1 link between the ends of neighbouring strips i and j
+# m1 link of strips i and j
 proc link {i j side} {
     lassign [strip_point $i $side] x y1
     lassign [strip_point $j $side] x y2
     rect m1 [expr {$x - 0.5}] [expr {min($y1,$y2) - 0.125}] [expr {$x + 0.5}] [expr {max($y1,$y2) + 0.125}]
 }
 
-# a metal2 jumper over strip i + 1 from the end of strip i to that of strip i + 2. Each end
-# contact takes two columns, the outer one for the upper leg's jumpers and the inner one for
-# the lower leg's, so that jumpers with overlapping spans stay apart.
+# metal2 jumper over a strip
+# the upper leg's jumpers take the outer column of an end contact and the lower leg's the
+# inner one, so that jumpers with overlapping spans stay apart
 proc jumper {i side column} {
     lassign [strip_point $i $side] x
     set x [expr {$x + $side*($column eq "outer" ? 0.6 : -0.6)}]
@@ -105,9 +83,9 @@ foreach i {0 9} {
     tie $i -1
 }
 
-# units, ABABABAB from the top: the upper leg on odd strips runs from vout at the left of
-# strip 1 to fb at the left of strip 7, and the lower leg on even strips from fb at the
-# left of strip 8 to vss at the left of strip 2
+# legs, ABABABAB from the top
+# the upper leg runs on odd strips from vout at strip 1 to fb at strip 7, and the lower leg
+# on even strips from fb at strip 8 to vss at strip 2
 jumper 1 1 outer
 jumper 3 -1 outer
 jumper 5 1 outer

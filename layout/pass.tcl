@@ -3,29 +3,27 @@ snap internal
 cellname rename (UNNAMED) wacrail_pass
 load wacrail_pass
 
-# size: fingers, fingers a row, load current in ma
+# size, current in ma
 set fingers 60
 set per_row 30
 set current 10
 set finger_width 10
 
-# electromigration at 125 c: 0.65 ma/um on metal1 and metal2, 1.5 ma/um on metal3 and metal4,
-# from the estimated table of open_pdks; the kit's tech lef gives limits only at 90 c, and
-# those derated to 125 c by black's law (n = 2) are looser. At 10 ma the port bars need 6.7 um
-# (11.5 um drawn), each net's metal3 stripes 3.3 um where half the current crosses between the
-# rows (5.9 um drawn), the metal2 straps 0.3 um for the 0.2 ma they carry between stripes
+# electromigration at 125 c
+# 0.65 ma/um on metal1 and metal2 and 1.5 ma/um on metal3 and metal4, from the estimated
+# table of open_pdks. the kit's tech lef gives limits at 90 c only, and those derated to
+# 125 c by Black's law (n = 2) are looser. at 10 ma the port bars need 6.7 um (11.5 um
+# drawn), each net's metal3 stripes 3.3 um where half the current crosses between the rows
+# (5.9 um drawn), the metal2 straps 0.3 um for the 0.2 ma they carry between stripes
 # (0.95 um drawn) and the finger columns 0.15 um for under 0.1 ma (0.23 um drawn)
 set metal3_limit 1.5
 
-# drawing helpers, all in microns
+# 5 nm grid
 proc grid {v} {expr {round($v*200.0)/200.0}}
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-# one row of kit fingers centred at (x, y), without a guard ring of its own
+# row of fingers, no guard ring
 proc row {name x y} {
     global per_row finger_width
     box 0 0 0 0
@@ -39,8 +37,9 @@ proc row {name x y} {
     select clear
 }
 
-# floorplan: the ring sits where the kit's own guard ring would, and rows are 1.2 um apart so
-# that the gate contacts of neighbouring rows keep the poly spacing
+# floorplan
+# the ring sits where the kit's guard ring would, and rows are 1.2 um apart so that the gate
+# contacts of neighbouring rows keep the poly spacing
 set rows [expr {$fingers/$per_row}]
 set row_gap 1.2
 set margin_x 0.69
@@ -74,7 +73,7 @@ foreach x [list $ring_inset $ring_right] {
     rect nsc [expr {$x - 0.085}] 0.5 [expr {$x + 0.085}] [expr {$height - 0.5}]
 }
 
-# gate bars and the rails at both row ends
+# gate bars and rails
 set rail_left 0.28
 set rail_right [expr {$width - 0.28}]
 set y_bottom [expr {[diffusion 0] - 0.32}]
@@ -87,7 +86,7 @@ for {set r 1} {$r < $rows} {incr r} {
 rect m1 $rail_left [expr {$y_bottom - 0.115}] [expr {$rail_left + 0.26}] [expr {$y_top + 0.115}]
 rect m1 [expr {$rail_right - 0.26}] [expr {$y_bottom - 0.115}] $rail_right [expr {$y_top + 0.115}]
 
-# metal2 straps, vout on the even columns and vin on the odd ones in turn
+# metal2 straps, vout and vin in turn
 set straps 8
 set strap_pitch [expr {double($finger_width)/$straps}]
 set left [grid [expr {[column 0] - 0.13}]]
@@ -107,7 +106,7 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# metal3 stripes, vout and vin in turn; vin's run on over the ring
+# metal3 stripes, vout and vin in turn
 set stripes [expr {2*max(1, round(($right - $left)/3.8))}]
 set stripe_gap 0.4
 set stripe_pitch [expr {($right - $left + $stripe_gap)/$stripes}]
@@ -145,7 +144,7 @@ for {set i 1} {$i < $stripes} {incr i 2} {
     rect via2 [expr {$x1 + 0.05}] [expr {$ring_top - 0.14}] [expr {$x2 - 0.05}] [expr {$ring_top + 0.14}]
 }
 
-# v2 pad over the end of the first vout stripe
+# v2 pad
 set pad_right [expr {$x_first - $stripe_gap}]
 set pad_bottom [expr {$vout_top + $stripe_gap}]
 set x_gate [expr {$rail_left + 0.13}]
@@ -157,7 +156,7 @@ rect m3 0 $pad_bottom $pad_right $height
 rect m4 0 $pad_bottom $pad_right $height
 rect via3 0.1 [expr {$pad_bottom + 0.1}] [expr {$pad_right - 0.1}] [expr {$height - 0.1}]
 
-# port bars, vout below the middle and vin above it, with via3 along every stripe under its own
+# port bars, vout below vin
 rect m4 0 0 $width [expr {$middle - 0.2}]
 rect m4 0 [expr {$middle + 0.2}] $width [expr {$pad_bottom - $stripe_gap}]
 rect m4 [expr {$pad_right + $stripe_gap}] [expr {$middle + 0.2}] $width $height
@@ -170,7 +169,7 @@ for {set i 0} {$i < $stripes} {incr i} {
     }
 }
 
-# ports
+# cell ports
 proc port_bar {name index class use x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c metal4

@@ -9,7 +9,10 @@ proc regbench::need {name} {
     return $::env($name)
 }
 
-# one regulator copy, loop held open at fb unless the caller closes it
+# one regulator copy, loop held open at fb unless the caller closes it. The loop is
+# closed at DC through lhold, an inductor rather than a large resistor, because gmin
+# stepping pulls a node held through 1 gohm to ground and opens the loop there. Each
+# copy takes the operating point of one regulating copy as its first guess (see seed)
 proc regbench::copy {name args} {
     array set opt {fbdrive 0 cmport "" closed 0 outport ""}
     array set opt $args
@@ -27,13 +30,91 @@ xdiv$s vout$s fbd$s 0 wacrail_div
 rload$s vout$s 0 {1.2/iload}
 cload$s vout$s 0 {cload}
 "
+    append text [nodesets $s]
     if {!$opt(closed)} {
-        append text "rhold$s fbd$s fb$s 1g\nchold$s fb$s hold$s 1\n"
+        append text "lhold$s fbd$s fb$s 1t\nchold$s fb$s hold$s 1\n"
         if {$opt(fbdrive)} {
             append text "vhold$s hold$s 0 dc 0 ac 1\n"
         } else {
             append text "vhold$s hold$s 0 0\n"
         }
+    }
+    return $text
+}
+
+# The operating point of one closed, regulating copy at the deck's corner and load,
+# kept as the first guess of every copy. Without it, gmin and source stepping on the
+# decks of many copies passed the detector's hysteresis and the start-up latch through
+# more than one state and failed with every leaf extracted, and the transient operating
+# point that ngspice then takes ends 10 us after power-up, before the output settles.
+namespace eval regbench {
+    variable seed [dict create]
+}
+
+proc regbench::seed {header netlist work iload cload} {
+    variable seed
+    set seed [dict create]
+    set text "wacrail operating-point seed\n.include $header\n.include $netlist\n"
+    append text ".param iload=$iload cload=$cload\n[solver].options itl1=5000\nvrefsrc refsrc 0 0.6\n"
+    append text [copy z closed 1] "vclosez fbdz fbz 0\n"
+    append text ".nodeset v(voutz)=1.2 v(fbz)=0.6 v(fbdz)=0.6\n"
+    append text ".control\nset num_threads=1\nop\nprint all > seed.txt\nquit 0\n.endc\n.end\n"
+    set deckfile [file join $work seed.sp]
+    set channel [open $deckfile w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $work
+    file delete -force seed.txt
+    set failed [catch {simulate $deckfile} message]
+    cd $here
+    if {$failed} {
+        error "seed: $message"
+    }
+    set channel [open [file join $work seed.txt]]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set seed [dict create]
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> node value] || ![string is double -strict $value]} {
+            error "seed: unread line in seed.txt: $line"
+        }
+        # node voltages of the copy's own nodes only
+        if {[string match *#* $node]} {
+            continue
+        }
+        if {[regexp {^x(core|pass|div)z\.(.+)$} $node -> leaf inner]} {
+            dict set seed "x$leaf@.$inner" $value
+        } elseif {[regexp {^(fb|fbd|v2|vout)z$} $node -> top]} {
+            dict set seed "$top@" $value
+        }
+    }
+    if {![dict exists $seed xcore@.ok] || ![dict exists $seed vout@]} {
+        error "seed: seed.txt holds no node of the copy"
+    }
+}
+
+# the seed's node voltages as the first guess of copy s, or the regulating state of the
+# detector and the start-up latch when no seed was taken
+proc regbench::nodesets {s} {
+    variable seed
+    if {[dict size $seed] == 0} {
+        return ".nodeset v(xcore$s.ok)={vdd} v(xcore$s.okb)=0 v(xcore$s.sten)=0\n"
+    }
+    set text ""
+    set line ".nodeset"
+    dict for {node value} $seed {
+        append line " v([string map [list @ $s] $node])=$value"
+        if {[string length $line] > 200} {
+            append text $line "\n"
+            set line ".nodeset"
+        }
+    }
+    if {$line ne ".nodeset"} {
+        append text $line "\n"
     }
     return $text
 }
@@ -79,7 +160,7 @@ proc regbench::stage_copies {} {
     append text [copy g] [drive g xcoreg.n1] [short g1 xcoreg.v1] [short g2 v2g]
 
     # Cm2: cm driven, x shorted
-    append text [copy h cmport cmh] "rcmh cmh vouth 1g\n" [drive h cmh] [short h xcoreh.x]
+    append text [copy h cmport cmh] "lcmh cmh vouth 1t\n" [drive h cmh] [short h xcoreh.x]
 
     # C2: v2 driven, v1 and vout shorted
     append text [copy i] [drive i v2i] [short i1 xcorei.v1] [short i2 vouti]
@@ -104,7 +185,8 @@ let yv2 = -i(vdri)/v(v2i)
 }
 }
 
-# runs one deck in its own folder; a failed run or an error in the log raises
+# runs one deck in its own folder; a failed run, an error in the log or a transient
+# operating point (the state 10 us after power-up, not a solution) raises
 proc regbench::simulate {deckfile} {
     set log [file rootname $deckfile].log
     if {[catch {exec ngspice -b $deckfile >& $log} message]} {
@@ -115,6 +197,9 @@ proc regbench::simulate {deckfile} {
     close $channel
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
         error "ngspice reported on [file tail $deckfile]: $line"
+    }
+    if {[regexp -line {^.*Transient op started.*$} $text line]} {
+        error "the operating point of [file tail $deckfile] did not converge: $line"
     }
     return $text
 }
