@@ -281,12 +281,31 @@ Output left off after a dip
    0.87 V at ss_cold, and on the input's return the pull-up of sten had 0.64 V
    of Vsg and lost to the weak pull-down. sten stayed low, the kick never
    fired, the bias stayed in its zero-current state, and ok held the pass gate
-   off until EN was toggled. The latch now re-arms through four nfets of
-   L = 16 um in series with their gates at VIN, which drain the node once the
-   bias current is gone, and two unit copies of the bias current outrun them
-   while it runs. Every dip depth from 0 to 1.2 V recovers at every corner,
-   and the dipsweep bench holds it. Its settling error is 0.27 % at most in
-   the sign-off run of commit 5b51330, with the core extracted.
+   off until EN was toggled. The latch was given a re-arm stack of four nfets
+   of L = 16 um in series with their gates at VIN, which drain the node once
+   the bias current is gone, while two unit copies of the bias current outrun
+   them as long as it runs. The stack is now six devices long (see "Start-up
+   latch firing at fast transistors with high resistors"), and every dip depth
+   from 0 to 1.2 V still recovers at every corner, as the dipsweep bench
+   checks.
+
+Start-up latch firing at fast transistors with high resistors
+   With four devices in the re-arm stack, the crossing of fast transistors
+   with high resistors at -40 C and 1.95 V (ff_cold_high_rc) ended with the
+   output at 0.94 V and the soft-start released at 454 mV, in the crossings
+   run of commit 0811b98 with every leaf extracted. The stack drew 1.7 uA
+   there, more than the two unit copies of a bias current that the high
+   resistors had cut to 0.63 uA, so the delay node sagged, sten pulsed every
+   few microseconds and each pulse restarted the soft-start. Moving the
+   stack's gates to vbp, which sits a threshold under VIN while the bias runs,
+   was tried first. With the bias gone after a dip to 0.4 V at ss_cold, vbp
+   came back only to about a threshold under VIN, the stack stayed off and
+   the output stayed off (dipsweep settling error 99.99 %, extracted core). The
+   stack is now six devices long with its gates at VIN. It draws 1.14 uA at
+   ff, -40 C and 1.95 V and 0.39 uA at ss, -40 C and 1.5 V (ngspice on the
+   stack alone), the crossing regulates at 1.197 V with the soft-start
+   released at 9 mV, and the dipsweep rows are met at ss_cold and ss_hot,
+   both on the schematic.
 
 Pass gate lost to a pre-biased v1
    v1 was first clamped to a replica of M5 at about twice the stage-2 current,

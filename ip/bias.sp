@@ -33,13 +33,15 @@ xcharge1 delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 
 xcharge2 delay vbp vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * re-arm
-* four long devices in series, gates at vin, drain the delay node at 0.4 to 1.6 ua from
-* 1.5 to 1.95 v once the bias current is gone, whatever the input did meanwhile. the two
-* unit copies outrun them while the bias runs, at the cost of about 1 ua of quiescent current
+* six long devices in series, gates at vin, drain the delay node once the bias current is
+* gone, whatever the input did meanwhile. six rather than four, because four drew 1.7 ua at
+* ff, -40 c and 1.95 v, more than the two unit copies give with high resistors
 xarm1 delay vin arm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm2 arm1 vin arm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm3 arm2 vin arm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xarm4 arm3 vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm4 arm3 vin arm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm5 arm4 vin arm5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm6 arm5 vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay capacitor
 * 1 pf holds sten high for about 2 us after the bias runs on a 10 us ramp

@@ -80,7 +80,7 @@ dev refswitch sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 viagb 100} 117.4 $ny
 
 # re-arm stack
 # it sits low in channel 1 over the start-up devices, where only risers cross
-dev arm sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 viagb 100} 36.8 13.8
+dev arm sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 6 viagb 100} 53.09 13.8
 
 # input pair, ABBA over BAAB
 dev pa sky130_fd_pr__pfet_01v8_lvt {w 6 l 2 nf 10 viagt 100} 82.0 29.5
@@ -397,8 +397,8 @@ drop [gate clamp 1] [strip clamp 1] [t1 delay]
 # re-arm: gates at vin, rising beside the clamp's vin riser
 set xarm [expr {[col clamp 0] - 1.3}]
 tocol arm 0 [t1 delay]
-toring arm 4 -1
-bar arm 1 1 4
+toring arm 6 -1
+bar arm 1 1 6
 drop $xarm [strip arm 1] [t1 vin]
 
 # enable buffer
