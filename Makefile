@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= regulate
 C ?= tt
 
-.PHONY: all demo check model layout picture test sim worst crossings datasheet mismatch clean
+.PHONY: all demo check model speed layout picture test sim worst crossings datasheet mismatch clean
 
 all: check
 
@@ -19,6 +19,11 @@ model:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/wacrail_tb.vvp model/wacrail.sv model/wacrail_tb.sv
 	vvp -n build/model/wacrail_tb.vvp
+
+# the model beside ngspice on the same 1 ms stimulus at tt, outside CI; it prints both
+# times and their ratio, and needs the drawn leaves in build/gds
+speed:
+	tclsh speed/speed.tcl
 
 # the drawn leaves and the macro with its abstract, from a clean folder so that no stale
 # cell is read back
@@ -108,7 +113,7 @@ crossings:
 # The datasheet's plots and tables come from the whole sign-off run of the
 # checked-out commit, and the load line from its own runs of the regulate bench.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-DATASHEET_PLOTS := loop loadstep startup psr loadreg model
+DATASHEET_PLOTS := loop loadstep startup psr loadreg model transient
 
 datasheet: layout
 	@rm -rf build/datasheet; mkdir -p build/datasheet; \
@@ -123,9 +128,9 @@ datasheet: layout
 	echo "$$sim"; \
 	$$sim > build/datasheet/loadreg.log 2>&1 || \
 	  { tail -n 20 build/datasheet/loadreg.log; echo "datasheet: the regulate runs failed"; exit 1; }
-	tclsh scripts/datasheet.tcl plots build/signoff/wacrail build/datasheet/loadreg build/datasheet/plot
-	tclsh scripts/datasheet.tcl characteristics doc/datasheet.rst build/signoff/wacrail build/signoff/wacrail_core \
-	  build/signoff/wacrail_pass build/signoff/wacrail_div build/signoff/wacrail_macro build/lef/wacrail.lef
+	tclsh scripts/datasheet.tcl plots build/signoff build/datasheet/loadreg build/datasheet/plot
+	tclsh scripts/datasheet.tcl tables doc/datasheet.rst build/signoff build/lef/wacrail.lef
+	tclsh scripts/datasheet.tcl readme README.md build/signoff
 	@for plot in $(DATASHEET_PLOTS); do \
 	  rm -f build/datasheet/plot/$$plot.png; \
 	  gnuplot -e "dir = 'build/datasheet/plot'" doc/plots/$$plot.gp 2> build/datasheet/plot/$$plot.err; \

@@ -31,6 +31,7 @@ foreach dip 1.1 1.3 1.35
   let settle_pct = 100*max(abs(vmin-1.2), abs(vmax-1.2))/1.2
   let second_mv = 1000*(low_after - low_dip)
   print settle_pct second_mv
+  wrdata dropexit_{$dip}.txt v(vout)
 end
 .endc
 .end

@@ -26,5 +26,6 @@ meas tran v_high max v(vout) from=81u to=100u
 let undershoot_mv = 1000*(v_before - v_low)
 let overshoot_mv = 1000*(v_high - v_loaded)
 print undershoot_mv overshoot_mv
+wrdata fullstep.txt v(vout)
 .endc
 .end

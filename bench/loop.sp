@@ -2,6 +2,7 @@ wacrail loop gain by Middlebrook injection
 .include ../ip/core.sp
 .include ../ip/pass.sp
 .include ../ip/divider.sp
+.include ../ip/wacrail_open.sp
 .param iload=1m cload=100p
 
 * outer loop, broken at fb
@@ -10,9 +11,7 @@ rsup sup vin 0.5
 vrefsrc refsrc 0 0.6
 rref refsrc vref 1k
 ren vin en 100k
-xcore vin vref en fbcore vout v2 vout 0 wacrail_core
-xpass vin v2 vout wacrail_pass
-xdiv vout fbdiv 0 wacrail_div
+xreg vin vref en fbcore fbdiv vout v2 vout vout 0 wacrail_open
 vinj fbcore fbdiv dc 0 ac 1
 iinj 0 fbcore dc 0 ac 0
 vload vout load 0
@@ -26,9 +25,7 @@ vsupb supb 0 {vdd}
 rsupb supb vinb 0.5
 rrefb refsrc vrefb 1k
 renb vinb enb 100k
-xcoreb vinb vrefb enb fbhold cm v2b voutb 0 wacrail_core
-xpassb vinb v2b voutb wacrail_pass
-xdivb voutb fbdivb 0 wacrail_div
+xregb vinb vrefb enb fbhold fbdivb cm v2b voutb voutb 0 wacrail_open
 lhold fbdivb fbhold 1t
 chold fbhold 0 1
 vinjb cm voutb dc 0 ac 0
@@ -42,8 +39,9 @@ cloadb voutb 0 {cload}
 * then takes ends 10 us after power-up, before the output has settled
 .options itl1=5000
 .nodeset v(vout)=1.2 v(fbdiv)=0.6 v(fbcore)=0.6 v(voutb)=1.2 v(cm)=1.2 v(fbdivb)=0.6 v(fbhold)=0.6
-.nodeset v(xcore.ok)={vdd} v(xcore.okb)=0 v(xcore.sten)=0
-.nodeset v(xcoreb.ok)={vdd} v(xcoreb.okb)=0 v(xcoreb.sten)=0
+.nodeset v(v2)={vdd-0.8} v(v2b)={vdd-0.8}
+.nodeset v(xreg.xcore.ok)={vdd} v(xreg.xcore.okb)=0 v(xreg.xcore.sten)=0
+.nodeset v(xregb.xcore.ok)={vdd} v(xregb.xcore.okb)=0 v(xregb.xcore.sten)=0
 
 .control
 set num_threads=1

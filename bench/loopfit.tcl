@@ -15,7 +15,7 @@ if {[catch {regbench::seed $header $netlist $work $iload $cload} message]} {
     exit 1
 }
 
-set deck "wacrail loop fit\n.include $header\n.include $netlist\n"
+set deck "wacrail loop fit\n.include $header\n[regbench::netlist $netlist]"
 append deck ".param iload=$iload cload=$cload\n"
 append deck [regbench::solver]
 append deck "vrefsrc refsrc 0 0.6\n"

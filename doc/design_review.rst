@@ -227,14 +227,11 @@ of that review.
      - Hand terms 5 to 10 times off. The hand pole pair ignored the x node,
        the hand f_u ignored Cm1, and the fit could not place its zeros.
      - serious
-     - The x node was sped up (C1) and the hand terms were derived again.
-       f_u carries Cm1/A3, and the pole pair comes from the x node and
-       stage 2 together. In the sign-off run of commit c5b6b7f the gain, the
-       dominant pole and f_u agreed within 1.05 and the pair within 1.6. The
-       zeros did not, because the fit places one of them in the right half
-       plane for the phase of the poles beyond its band. The row is recorded
-       as out of reach after three attempts and printed as unmet, with a
-       worst ratio of 80.1.
+     - The x node was sped up (C1) and the hand terms were derived again,
+       with f_u carrying Cm1/A3 and the pole pair taken from the x node and
+       stage 2 together. The row is recorded as out of reach after three
+       attempts and printed as unmet; the datasheet gives the reason and the
+       attempt records give the figures.
      - loop_fit_mag, loop_fit_phase, hand_terms; the derivation's
        known-answer tests in ``make check``.
    * - C4
@@ -368,11 +365,11 @@ that review.
      - The model's offset is taken from the closed-loop output, so its DC
        output equals the transistors' by construction.
      - moderate
-     - Open. The model bench still takes the offset from the closed loop at
-       1 mA, and model_startup compares the start-up only at the condition
-       that its parameters come from.
-     - model_vout with the divider fault, and model_startup, once the offset
-       is taken open-loop.
+     - The model bench now takes the offset from an open-loop copy, with fb
+       held at VREF and v1 at its operating level, as the current into the v1
+       source over gm1. The start-up is also compared on an EN start-up at
+       10 mA, a load that no parameter is taken at.
+     - model_vout with the divider fault; model_startup and model_enable.
 
 Review of the architecture for the transient parts and power-down
 -----------------------------------------------------------------

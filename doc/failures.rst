@@ -211,7 +211,9 @@ Operating points with every leaf extracted
    as a first guess; and the decks of many copies first solve one closed copy
    at the same corner and load, and set every node of every copy to its
    voltages. A deck whose operating point falls back to the transient now
-   fails. With these, every row runs on the three extracted leaves.
+   fails. With these, every row runs on the three extracted leaves. The
+   crossings run of commit 54cfb03 found the loop deck falling back once more
+   at sf_hot and 0.1 mA; a first guess of v2 at 0.8 V under VIN mended it.
 
 Supply and load transients
 --------------------------

@@ -22,14 +22,14 @@ namespace eval crossings {
 # the worst value of each row in one corner's log: "row NAME, STATUS: VALUE UNIT ..."
 proc crossings::rows {path} {
     set figures {}
-    foreach line [split [datasheet::read_text $path] \n] {
+    foreach line [split [readers::text $path] \n] {
         if {![regexp {^row ([a-z0-9_]+), ([^:]+): (\S+) } $line -> name status value]} {
             continue
         }
         if {[string match "not measured*" $status]} {
             error "crossings: $path: row $name was not measured"
         }
-        dict set figures $name [datasheet::number $value "$path: row $name"]
+        dict set figures $name [readers::number $value "$path: row $name"]
     }
     return $figures
 }
@@ -62,11 +62,11 @@ proc crossings::main {arguments} {
         error "usage: crossings.tcl DOCUMENT LOGS CORNER ..."
     }
     set corners [lassign $arguments document logs]
-    set commit [datasheet::commit]
-    set content "``make crossings`` on commit $commit, with the three leaves extracted.\n\n"
+    set run [file join $logs [lindex $corners 0]]
+    set content "``make crossings`` on commit [datasheet::commit $run], [datasheet::netlist_text $run].\n\n"
     append content [datasheet::rst_list_table [table $steady $corners $logs]] \n
     append content [datasheet::rst_list_table [table $transient $corners $logs]]
-    set text [datasheet::replace_section [datasheet::read_text $document] results $content crossings]
+    set text [datasheet::replace_section [readers::text $document] results $content crossings]
     datasheet::write_file $document $text
     return 0
 }

@@ -2,9 +2,10 @@ package require Tcl 8.6
 package require math::complexnumbers
 package require math::linearalgebra
 
+source [file join [file dirname [file normalize [info script]]] readers.tcl]
+
 namespace eval loopgain {
     namespace path {::math::complexnumbers ::math::linearalgebra}
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable sk_passes 20
     variable lm_steps 30
 }
@@ -50,51 +51,12 @@ proc loopgain::check_pair {freq values what} {
 
 # wrdata reader
 
-# The header's fields, and every later row that is not blank as a list of
-# numbers, each row as wide as the header. Line numbers count from the header.
-proc loopgain::data_table {path who} {
-    variable number_pattern
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$who: cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set first [lsearch -not -regexp $lines {^\s*$}]
-    if {$first < 0} {
-        error "$who: $path is empty"
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines $first]]
-    set width [llength $header]
-    set rows {}
-    for {set index [expr {$first + 1}]} {$index < [llength $lines]} {incr index} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set number [expr {$index + 1}]
-        if {[llength $fields] != $width} {
-            error "$who: $path line $number has [llength $fields] columns, expected $width"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "$who: $path line $number has a non-numeric field \"$field\""
-            }
-        }
-        lappend rows [list $number $fields]
-    }
-    if {[llength $rows] == 0} {
-        error "$who: $path has a header but no data"
-    }
-    list $header $rows
-}
-
 # The file must come from ngspice's wrdata with wr_singlescale and wr_vecnames
 # set. Its first line is the header "frequency name name ...", and each later
 # row holds the frequency followed by the real and imaginary part of every
 # vector.
 proc loopgain::read_wrdata {path {count {}}} {
-    lassign [data_table $path loopgain] header rows
+    lassign [readers::table $path] header rows
 
     # header
     if {[lindex $header 0] ne "frequency"} {
@@ -545,7 +507,6 @@ proc loopgain::fit_errors {freq measured fitted ugf_hz} {
 # Each pair is {fitted hand}. Values are compared by magnitude, and a pair of
 # opposite signs is an error because it means a root in the wrong half plane.
 proc loopgain::worst_ratio {pairs} {
-    variable number_pattern
     if {[llength $pairs] == 0} {
         error "loopgain: no value pairs to compare"
     }
@@ -556,7 +517,7 @@ proc loopgain::worst_ratio {pairs} {
         }
         lassign $pair fitted hand
         foreach value $pair {
-            if {![regexp $number_pattern $value] || $value == 0.0} {
+            if {![readers::is_number $value] || $value == 0.0} {
                 error "loopgain: \"$value\" in \"$pair\" is not a nonzero number"
             }
         }

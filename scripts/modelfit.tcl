@@ -5,7 +5,6 @@ package require math::statistics
 source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
 
 namespace eval modelfit {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable boltzmann_over_charge 8.617333262e-5
     variable fit_window {1e-4 30e-3}
     variable start_window {1e-6 30e-3}
@@ -19,17 +18,9 @@ namespace eval modelfit {
 
 # number checks
 
-proc modelfit::is_number {value} {
-    variable number_pattern
-    regexp $number_pattern [string trim $value]
-}
-
 proc modelfit::check_numbers {values what} {
-    foreach value $values {
-        if {![is_number $value]} {
-            error "modelfit: $what holds \"$value\", not a finite number"
-        }
-    }
+    readers::numbers $values "modelfit: $what"
+    return
 }
 
 proc modelfit::check_series {times values what} {
@@ -59,11 +50,11 @@ proc modelfit::read_table {path names} {
     if {[llength $names] == 0} {
         error "modelfit: no vector names asked of $path"
     }
-    lassign [loopgain::data_table $path modelfit] header rows
+    lassign [readers::table $path] header rows
 
     # header
     foreach label $header {
-        if {[is_number $label]} {
+        if {[readers::is_number $label]} {
             error "modelfit: $path has no wr_vecnames header"
         }
         if {[llength [lsearch -all -exact $header $label]] > 1} {
@@ -220,19 +211,7 @@ proc modelfit::load_step {times values rise fall stop} {
 
 # "name = number" lines of an ngspice log or a command's output, each name once
 proc modelfit::log_figures {text names what} {
-    set result {}
-    foreach name $names {
-        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
-        if {[llength $found] == 0} {
-            error "modelfit: $what prints no $name"
-        }
-        if {[llength $found] > 2} {
-            error "modelfit: $what prints $name more than once"
-        }
-        check_numbers [list [lindex $found 1]] "$what $name"
-        dict set result $name [expr {double([lindex $found 1])}]
-    }
-    return $result
+    readers::figures $text $names "modelfit: $what"
 }
 
 proc modelfit::error_pct {value reference} {

@@ -1,5 +1,6 @@
 namespace eval regbench {
     namespace export copy short drive
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc regbench::need {name} {
@@ -24,9 +25,7 @@ vsup$s sup$s 0 {vdd}
 rsup$s sup$s vin$s 0.5
 rref$s refsrc vref$s 1k
 ren$s vin$s en$s 100k
-xcore$s vin$s vref$s en$s fb$s $cm v2$s $out 0 wacrail_core
-xpass$s vin$s v2$s vout$s wacrail_pass
-xdiv$s vout$s fbd$s 0 wacrail_div
+xreg$s vin$s vref$s en$s fb$s fbd$s $cm v2$s $out vout$s 0 wacrail_open
 rload$s vout$s 0 {1.2/iload}
 cload$s vout$s 0 {cload}
 "
@@ -54,7 +53,7 @@ namespace eval regbench {
 proc regbench::seed {header netlist work iload cload} {
     variable seed
     set seed [dict create]
-    set text "wacrail operating-point seed\n.include $header\n.include $netlist\n"
+    set text "wacrail operating-point seed\n.include $header\n[netlist $netlist]"
     append text ".param iload=$iload cload=$cload\n[solver].options itl1=5000\nvrefsrc refsrc 0 0.6\n"
     append text [copy z closed 1] "vclosez fbdz fbz 0\n"
     append text ".nodeset v(voutz)=1.2 v(fbz)=0.6 v(fbdz)=0.6\n"
@@ -86,13 +85,13 @@ proc regbench::seed {header netlist work iload cload} {
         if {[string match *#* $node]} {
             continue
         }
-        if {[regexp {^x(core|pass|div)z\.(.+)$} $node -> leaf inner]} {
-            dict set seed "x$leaf@.$inner" $value
+        if {[regexp {^xregz\.(.+)$} $node -> inner]} {
+            dict set seed "xreg@.$inner" $value
         } elseif {[regexp {^(fb|fbd|v2|vout)z$} $node -> top]} {
             dict set seed "$top@" $value
         }
     }
-    if {![dict exists $seed xcore@.ok] || ![dict exists $seed vout@]} {
+    if {![dict exists $seed xreg@.xcore.ok] || ![dict exists $seed vout@]} {
         error "seed: seed.txt holds no node of the copy"
     }
 }
@@ -102,7 +101,7 @@ proc regbench::seed {header netlist work iload cload} {
 proc regbench::nodesets {s} {
     variable seed
     if {[dict size $seed] == 0} {
-        return ".nodeset v(xcore$s.ok)={vdd} v(xcore$s.okb)=0 v(xcore$s.sten)=0\n"
+        return ".nodeset v(xreg$s.xcore.ok)={vdd} v(xreg$s.xcore.okb)=0 v(xreg$s.xcore.sten)=0\n"
     }
     set text ""
     set line ".nodeset"
@@ -117,6 +116,12 @@ proc regbench::nodesets {s} {
         append text $line "\n"
     }
     return $text
+}
+
+# the leaves, as signoff gives them, and the open top that joins them
+proc regbench::netlist {netlist} {
+    variable root
+    return ".include $netlist\n.include [file join $root ip wacrail_open.sp]\n"
 }
 
 # The decks of many copies solve about twice as fast with KLU. None of them runs a
@@ -145,41 +150,41 @@ proc regbench::stage_copies {} {
     append text [copy b fbdrive 1]
 
     # gm1: v1 shorted
-    append text [copy c fbdrive 1] [short c xcorec.v1]
+    append text [copy c fbdrive 1] [short c xregc.xcore.v1]
 
     # gm2: v1 driven, v2 shorted
-    append text [copy d] [drive d xcored.v1] [short d v2d]
+    append text [copy d] [drive d xregd.xcore.v1] [short d v2d]
 
     # gm3: v2 driven, vout shorted
     append text [copy e] [drive e v2e] [short e voute]
 
     # gmfb, gm7 and Cx: x driven, v1 and vout shorted
-    append text [copy f] [drive f xcoref.x] [short f1 xcoref.v1] [short f2 voutf]
+    append text [copy f] [drive f xregf.xcore.x] [short f1 xregf.xcore.v1] [short f2 voutf]
 
     # Rm1 and Cm1: n1 driven, v1 and v2 shorted
-    append text [copy g] [drive g xcoreg.n1] [short g1 xcoreg.v1] [short g2 v2g]
+    append text [copy g] [drive g xregg.xcore.n1] [short g1 xregg.xcore.v1] [short g2 v2g]
 
     # Cm2: cm driven, x shorted
-    append text [copy h cmport cmh] "lcmh cmh vouth 1t\n" [drive h cmh] [short h xcoreh.x]
+    append text [copy h cmport cmh] "lcmh cmh vouth 1t\n" [drive h cmh] [short h xregh.xcore.x]
 
     # C2: v2 driven, v1 and vout shorted
-    append text [copy i] [drive i v2i] [short i1 xcorei.v1] [short i2 vouti]
+    append text [copy i] [drive i v2i] [short i1 xregi.xcore.v1] [short i2 vouti]
     return $text
 }
 
 # control lines that turn copies b to i into the stage vectors, after an ac sweep
 proc regbench::stage_vectors {} {
     return {
-let a1 = v(xcoreb.v1)/v(fbb)
-let a2 = v(v2b)/v(xcoreb.v1)
+let a1 = v(xregb.xcore.v1)/v(fbb)
+let a2 = v(v2b)/v(xregb.xcore.v1)
 let a3 = v(voutb)/v(v2b)
 let beta = v(fbdb)/v(voutb)
 let gm1 = -i(vshc)/v(fbc)
-let gm2 = -i(vshd)/v(xcored.v1)
+let gm2 = -i(vshd)/v(xregd.xcore.v1)
 let gm3 = -i(vshe)/v(v2e)
-let yx = -i(vdrf)/v(xcoref.x)
-let gm7 = -i(vshf2)/v(xcoref.x)
-let yn1 = -i(vdrg)/v(xcoreg.n1)
+let yx = -i(vdrf)/v(xregf.xcore.x)
+let gm7 = -i(vshf2)/v(xregf.xcore.x)
+let yn1 = -i(vdrg)/v(xregg.xcore.n1)
 let ycm = -i(vdrh)/v(cmh)
 let yv2 = -i(vdri)/v(v2i)
 }

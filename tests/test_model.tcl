@@ -45,11 +45,11 @@ test model-2 {a divider one unit short in its lower leg fails the output checks}
 } -result {1 1 1}
 
 test model-3 {a non-finite output stops the testbench} -body {
-    lassign [bench zero model_zero_c1.sv] status output
+    lassign [bench nan model_absolute_zero.sv] status output
     list $status [regexp {vout is not a finite number} $output]
 } -result {1 1}
 
-test model-4 {half the step leaves the load step within 2 %} -body {
+test model-4 {a tenth of the tolerance and shorter steps leave the load step within 2 %} -body {
     lassign [bench coarse] status coarse
     lassign [bench fine model_fine_step.sv] status fine
     set errors {}
@@ -74,6 +74,31 @@ test model-6 {the model's pass device follows the fit's equation} -body {
     }
     return $errors
 } -result {1 1 1}
+
+test model-7 {no capacitance at v1 still passes, because the step is implicit} -body {
+    lassign [bench zero model_zero_c1.sv] status output
+    list $status [regexp {wacrail_tb: pass} $output]
+} -result {0 1}
+
+test model-8 {the step grows while nothing moves: under 4000 steps for the 170 us testbench} -body {
+    lassign [bench count] status output
+    if {![regexp {([0-9]+) steps} $output -> steps]} {
+        error "no step count in: $output"
+    }
+    list $status [expr {$steps > 0 && $steps < 4000}]
+} -result {0 1}
+
+test model-9 {en starts the output after the enable delay, not before} -body {
+    lassign [bench prompt model_enable_probe.sv] status prompt
+    lassign [bench slow model_enable_probe.sv model_enable_delay.sv] status slow
+    list [expr {[figure $prompt "enable_early ="] > 1.0}] [expr {[figure $slow "enable_early ="] < 0.05}] \
+        [expr {[figure $slow "enable_late ="] > 1.0}]
+} -result {1 1 1}
+
+test model-10 {the detector holds ok between its trips and drops it under the lower one} -body {
+    lassign [bench supply model_supply_probe.sv] status output
+    list [figure $output "ok_between ="] [figure $output "ok_under ="] [figure $output "ok_back ="]
+} -result {1 0 0}
 
 file delete -force $work
 cleanupTests

@@ -1,0 +1,4 @@
+[[spec]]
+name = "function"
+about = "Output voltage"
+min = 1.17
