@@ -280,10 +280,10 @@ proc datasheet::model_plot {out source plots} {
     set titles {}
     set index 0
     foreach run $runs {
-        foreach {file name} {tran.txt circuit model.txt model} {
-            set table [modelfit::read_table [file join [dict get $run dir] $file] {time step}]
+        foreach {file name column} {tran.txt circuit step step.txt model vout} {
+            set table [modelfit::read_table [file join [dict get $run dir] $file] [list time $column]]
             set rows {}
-            foreach t [dict get $table time] v [dict get $table step] {
+            foreach t [dict get $table time] v [dict get $table $column] {
                 if {$t >= 58e-6 && $t <= 68e-6} {
                     lappend rows [list $t $v]
                 }
