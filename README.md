@@ -135,9 +135,10 @@ runs are under Results.
 
 CI runs `.ci/run`, which installs make, Tcl and tcllib from Debian, checks that ngspice, signoff,
 Magic, Netgen, KLayout, Icarus Verilog and the sky130A kit are present, and runs `make test`.
-In a clean clone of commit 5b51330 on 8 cores with an empty HOME, `.ci/run` took 769 s, of
-which the regulator's specification rows took 454 s and its four planted faults 228 s; the four
-drawn blocks' configurations took under a minute together. Each fault reruns one row, and the two
+In a clean clone of commit cc8d1a5 on 8 cores with an empty HOME, `.ci/run` took 1364 s, of
+which the regulator's specification rows took 599 s and its four planted faults 684 s; the four
+drawn blocks' configurations took under a minute together. The divider fault reruns the model
+bench at every corner, and that bench now fits the EN start-up as well, so it is the longest. Each fault reruns one row, and the two
 that act on the supply's transients are aimed at short decks (the restart bench, and the dip-depth
 sweep at the corner's own supply).
 
