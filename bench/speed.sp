@@ -27,6 +27,8 @@ meas tran step_high max v(vout) from=400u to=600u
 meas tran dip_low min v(vout) from=600u to=700u
 meas tran dip_high max v(vout) from=700u to=1m
 meas tran vout_end find v(vout) at=1m
+* a min or max measure prints its time after the value, so those figures are printed alone
+print step_low step_high dip_low dip_high
 rusage everything
 .endc
 .end

@@ -199,8 +199,8 @@ Operating points with every leaf extracted
    at 0.1 mA, and the loop deck at ss_hot from 0.1 to 1 mA. Newton, gmin
    stepping and source stepping gave up, and ngspice's last resort, a transient
    of 10 us from power-up, ended before the output and the bias had settled
-   (the loop deck read 15 uA of bias current at 0.3 mA against 31 uA
-   regulating). Two causes were found. The open copies held their loop open
+   (the loop deck at ss_hot read 15 uA of bias current at 0.3 mA against
+   31 uA regulating, on commit 386a810's benches with every leaf extracted). Two causes were found. The open copies held their loop open
    through 1 Gohm and 1 F, and gmin stepping's conductance to ground, far
    above 1 nS, pulled the held node to VSS and ran those copies into
    dropout. And from a start at zero, Newton passes the detector's hysteresis
@@ -302,7 +302,8 @@ Start-up latch firing at fast transistors with high resistors
    stack's gates to vbp, which sits a threshold under VIN while the bias runs,
    was tried first. With the bias gone after a dip to 0.4 V at ss_cold, vbp
    came back only to about a threshold under VIN, the stack stayed off and
-   the output stayed off (dipsweep settling error 99.99 %, extracted core). The
+   the output stayed off (dipsweep settling error 99.99 %, core extracted,
+   from the uncommitted trial on top of commit 0811b98). The
    stack is now six devices long with its gates at VIN. It draws 1.14 uA at
    ff, -40 C and 1.95 V and 0.39 uA at ss, -40 C and 1.5 V (ngspice on the
    stack alone), the crossing regulates at 1.197 V with the soft-start

@@ -62,20 +62,7 @@ source [file join $datasheet::scripts datasheet model.tcl]
 proc datasheet::run_rows {runs name} {
     set out [file join $runs $name]
     set configuration [readers::configuration signoff/$name.toml [root $out]]
-    characteristics $out $configuration [netlist_label $out]
-}
-
-# "extracted" when every leaf was, otherwise the leaves that were
-proc datasheet::netlist_label {out} {
-    variable leaf_names
-    set found [netlists $out]
-    if {[dict get $found extracted] eq "wacrail"} {
-        return "macro extracted"
-    }
-    if {[dict get $found schematic] eq ""} {
-        return extracted
-    }
-    return "[join_words [lmap leaf [dict get $found extracted] {dict get $leaf_names $leaf}]] extracted"
+    characteristics $out $configuration [netlist_text $out 1]
 }
 
 proc datasheet::run_title {runs name} {

@@ -73,7 +73,6 @@ proc regbench::seed {header netlist work iload cload} {
     set channel [open [file join $work seed.txt]]
     set lines [split [read $channel] "\n"]
     close $channel
-    set seed [dict create]
     foreach line $lines {
         if {[string trim $line] eq ""} {
             continue

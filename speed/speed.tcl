@@ -10,14 +10,11 @@ proc fail {message} {
     exit 1
 }
 
-# "name = number" lines, the first of each name
+source [file join $root scripts readers.tcl]
+
 proc figures {text names what} {
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            fail "$what prints no $name"
-        }
-        dict set result $name $value
+    if {[catch {readers::figures $text $names $what} result]} {
+        fail $result
     }
     return $result
 }
@@ -67,7 +64,7 @@ puts [format "%-10s %12s %12s" figure "model (V)" "ngspice (V)"]
 foreach name $names {
     puts [format "%-10s %12.4f %12.4f" $name [dict get $model $name] [dict get $circuit $name]]
 }
-puts [format "model: %.3f s for 1 ms (%d steps), the fastest of three runs in Icarus" $model_s [dict get $model steps]]
+puts [format "model: %.3f s for 1 ms (%d steps), the fastest of three runs in Icarus" $model_s [expr {round([dict get $model steps])}]]
 puts [format "ngspice: %.2f s for 1 ms, the regulator on the extracted leaves at tt" $ngspice_s]
 if {$model_s <= 0.0} {
     fail "the model's time is not measurable"

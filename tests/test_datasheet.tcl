@@ -148,7 +148,7 @@ proc run_folder {name files} {
 test netlists-1 {every leaf extracted, in either order of the files} -body {
     set one [run_folder leaves_one {wacrail_core.spice wacrail_pass.spice wacrail_div.spice}]
     set two [run_folder leaves_two {wacrail_div.spice wacrail_pass.spice wacrail_core.spice}]
-    list [datasheet::netlist_text $one] [datasheet::netlist_label $one] [datasheet::netlist_text $two] \
+    list [datasheet::netlist_text $one] [datasheet::netlist_text $one 1] [datasheet::netlist_text $two] \
             [datasheet::require_extracted $one]
 } -result {{every leaf extracted} extracted {every leaf extracted} {}} -cleanup {
     removeDirectory leaves_one
@@ -158,7 +158,7 @@ test netlists-1 {every leaf extracted, in either order of the files} -body {
 test netlists-2 {a leaf left out or fallen back to its schematic is named} -body {
     set core [run_folder core_only {wacrail_core.spice}]
     set fallen [run_folder fallen {wacrail_core.spice wacrail_pass.schematic.spice wacrail_div.spice}]
-    list [datasheet::netlist_text $core] [datasheet::netlist_label $core] [datasheet::netlist_text $fallen]
+    list [datasheet::netlist_text $core] [datasheet::netlist_text $core 1] [datasheet::netlist_text $fallen]
 } -result {{core extracted, pass device and divider as schematic} {core extracted} {core and divider extracted, pass device as schematic}} -cleanup {
     removeDirectory core_only
     removeDirectory fallen
@@ -166,7 +166,7 @@ test netlists-2 {a leaf left out or fallen back to its schematic is named} -body
 
 test netlists-3 {the whole macro} -body {
     set macro [run_folder macro {wacrail.spice}]
-    list [datasheet::netlist_text $macro] [datasheet::netlist_label $macro]
+    list [datasheet::netlist_text $macro] [datasheet::netlist_text $macro 1]
 } -result {{the whole macro extracted} {macro extracted}} -cleanup {
     removeDirectory macro
 }

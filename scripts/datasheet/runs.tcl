@@ -50,20 +50,24 @@ proc datasheet::netlists {out} {
     return $result
 }
 
-# "every leaf extracted", or the leaves extracted and those left schematic
-proc datasheet::netlist_text {out} {
+# "every leaf extracted", or the leaves extracted and those left schematic; short
+# gives the table's form, "extracted" or the leaves that were
+proc datasheet::netlist_text {out {short 0}} {
     variable leaf_names
     set found [netlists $out]
     if {[dict get $found extracted] eq "wacrail"} {
-        return "the whole macro extracted"
+        return [expr {$short ? "macro extracted" : "the whole macro extracted"}]
     }
     if {[dict get $found schematic] eq ""} {
-        return "every leaf extracted"
+        return [expr {$short ? "extracted" : "every leaf extracted"}]
     }
     set parts {}
     foreach {kind verb} {extracted extracted schematic "as schematic"} {
         set names [lmap leaf [dict get $found $kind] {dict get $leaf_names $leaf}]
         lappend parts "[join_words $names] $verb"
+    }
+    if {$short} {
+        return [lindex $parts 0]
     }
     join $parts ", "
 }
