@@ -69,7 +69,7 @@ Ports
    * - EN
      - input
      - enable, CMOS levels from a logic supply of at most VIN: high above
-       1.2 V, low below 0.4 V; low turns the regulator off and pulls VOUT to
+       0.8 V, low below 0.4 V; low turns the regulator off and pulls VOUT to
        VSS
    * - VOUT
      - output
@@ -97,7 +97,11 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - Input ramp at power-up
-     - 10 us from 0 to 1.8 V or slower, with VREF present
+     - 10 us from 0 to 1.8 V or slower, with VREF present, into a resistive
+       load of 1.2 V / I. A 10 mA constant-current load with 10 pF drives the
+       output above 1.3 V during the start-up at ss_cold (1.64 V with time
+       steps of 20 ns, in an ngspice run of the extracted leaves of commit
+       2ac057e outside CI).
    * - EN
      - tied high, or a logic level of at most VIN; the rise of EN is a
        power-up with VIN present
@@ -114,7 +118,10 @@ The output is turned off while the input is below 17/8 of VREF (1.275 V on a
 rising input, about 1.235 V on a falling one), and also while EN is low. The
 40 mV of hysteresis is twice the ripple of a typical buck converter at the
 input, and the row detect_toggles holds ok to one change each way on a slow
-crossing with 20 mV of ripple. After a dip of any depth the start-up latch
+crossing with 20 mV of ripple at 1 MHz, at 0.1 mA and 10 pF. At 1 mA with
+100 pF, ok falls, returns and falls again at the falling trip, with that
+ripple at tt and with no ripple at ff_hot (four changes of ok in each, in
+ngspice runs of the extracted leaves of commit 2ac057e outside CI). After a dip of any depth the start-up latch
 re-arms once the bias current is gone, so the output restarts whatever level
 the input stopped at (the row dipsweep_settle, dips of 0 to 1.2 V). A loop left in dropout winds its pass
 gate to VSS and cannot release it before the output follows an input that
@@ -152,7 +159,16 @@ Typical is the row's value at tt, or the span of its values at tt where the
 row is taken at several loads or capacitances. The accuracy rows give mean - 3
 sigma and mean + 3 sigma of 30 mismatch samples for each corner and input.
 Netlist says what a row simulated, the model or the extracted layout, and a
-stretch row is printed and gates nothing. The rows of the supply and load
+stretch row is printed and gates nothing. Every testbench loads the output
+with a resistor, of 1.2 V / iload where a row names its load current iload.
+The accuracy, dropout and load-step testbenches draw the rest of their
+current from a current source switched on after the start-up, beside a
+resistor of 0.1 or 1 mA. The loop rows are taken with a resistive load of
+1.2 V / iload. With a constant-current load of the same current, the loop
+through Cm2 has less than 45 deg of margin at ss_cold (1 mA, 10 pF) and at
+tt (3 mA, 10 pF): 41.5 and 40.8 deg in ngspice runs of the loop testbench
+on the extracted leaves of commit 2ac057e outside CI, against 63.1 and
+82.5 deg with the resistor. The rows of the supply and load
 transients are given under Transient behaviour. The tables are filled in by
 ``make datasheet`` from the named runs.
 
@@ -725,7 +741,8 @@ The margin is least at light load, where the pass device's pole is lowest.
 .. image:: startup.png
 
 The output stays at 0 V until the input passes the supply detector's trip
-near 1.3 V, then follows the soft-start and settles without overshoot. The
+near 1.3 V, then follows the soft-start and settles into its resistive load
+without overshoot. The
 legend gives the time from the start of the input ramp to the last entry into
 the 2 % band.
 
@@ -1118,7 +1135,7 @@ for chip simulations. It runs in Icarus Verilog (``iverilog -g2012``).
 
 A chip simulation instantiates it with its load capacitance, a resistive part
 of its load as a conductance and, away from tt, the parameter set of its
-corner from the table below::
+corner from the table below, TEMP among them::
 
    wacrail #(.CLOAD(47e-12), .GLOAD(1e-3)) rail (.vin(vbuck), .vref(vref), .en(rail_on),
                                                  .iload(idomain), .vout(vdomain));

@@ -123,6 +123,15 @@ Loop-fit data written to the project root
    project root, so the loopfit bench could not find them in its run folder.
    The bench now runs ngspice from its run folder.
 
+Datasheet figures without their loads
+   Every testbench loads the output with a resistor, and the datasheet did
+   not say so, nor which load the detector's row used. With a
+   constant-current load, the start-up at ss_cold peaked at 1.64 V with
+   10 mA and 10 pF, and the loop through Cm2 had 40.8 to 41.5 deg of margin.
+   With 1 mA and 100 pF rather than the detect testbench's 0.1 mA and 10 pF,
+   ok changed four times at tt and ff_hot (ngspice runs of the extracted
+   leaves of commit 2ac057e). The datasheet now names those loads.
+
 Loop at every corner
 --------------------
 

@@ -5,7 +5,10 @@ proc datasheet::model_tables {out} {
     set runs [runs $out model model_agreement]
     same_corners $runs
     set parameters {
-        vin_start V "bias-start input" tau_ss s "soft-start time constant"
+        temp C "temperature, sets U_T of the pass device" vin_bias V "input at which the bias starts"
+        vin_start V "input at which ok rises" vin_stop V "input at which ok falls"
+        t_enable s "delay from EN to ok" tau_ss s "soft-start time constant"
+        gpull S "output pull-down, EN low"
         vos V "pair offset at its input" gm1 S "pair transconductance" itail A "tail current" r1 Ohm "v1 resistance"
         c1 F "v1 capacitance" v1q V "v1 at rest" gmfb S "mirror diode transconductance"
         cx F "x capacitance" imirror A "mirror current at rest" cm1 F "Cm1" rm1 Ohm "Rm1"
