@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Defaults are the typical corner as printed by the model bench, bench/model.tcl,
-// at 27 C and 1.8 V. That bench prints the set for any corner.
+// at 27 C and 1.8 V, in the sign-off run of commit be0bd50 with every leaf extracted.
+// That bench prints the set for any corner.
 module wacrail #(
     // load
     parameter real CLOAD = 100e-12,
@@ -17,10 +18,10 @@ module wacrail #(
     parameter real TOLERANCE = 100e-6,
 
     // bias start, supply detector, enable and soft-start
-    parameter real VIN_BIAS = 1.217,
+    parameter real VIN_BIAS = 1.215,
     parameter real VIN_START = 1.297,
     parameter real VIN_STOP = 1.228,
-    parameter real T_ENABLE = 0.263e-6,
+    parameter real T_ENABLE = 0.2626e-6,
     parameter real TAU_SS = 1.125e-6,
     parameter real GPULL = 0.8948e-3,
 
@@ -29,10 +30,10 @@ module wacrail #(
     parameter real GM1 = 38.84e-6,
     parameter real ITAIL = 4.846e-6,
     parameter real R1 = 1.140e6,
-    parameter real C1 = 0.1329e-12,
+    parameter real C1 = 0.1339e-12,
     parameter real V1Q = 0.6197,
     parameter real GMFB = 83.55e-6,
-    parameter real CX = 0.7395e-12,
+    parameter real CX = 0.7401e-12,
     parameter real IMIRROR = 3.665e-6,
 
     // compensation
@@ -43,7 +44,7 @@ module wacrail #(
     // second stage and feedforward device
     parameter real GM2 = 257.1e-6,
     parameter real R2 = 237.8e3,
-    parameter real C2 = 0.7963e-12,
+    parameter real C2 = 0.7967e-12,
     parameter real I2 = 11.62e-6,
     parameter real I5MAX = 6.388e-3,
     parameter real VSG2 = 0.7780,
