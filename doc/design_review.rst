@@ -175,8 +175,9 @@ Later cases
        rail valid several microseconds before the circuit reaches it, so a
        reset timed on the model can release early on silicon.
      - moderate
-     - The model carries the bias-start input (VIN_START) and the soft-start
-       time constant (TAU_SS), which the model bench takes from the
+     - The model carries the bias-start input (VIN_BIAS), the supply
+       detector's trips (VIN_START and VIN_STOP) and the soft-start time
+       constant (TAU_SS), which the model bench takes from the
        extracted core at each corner. Its start-up settling time is within
        0.61 % of the transistors'.
      - model_startup.
